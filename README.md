@@ -25,7 +25,7 @@ reason, and CI prints that list.
 | item | state | source |
 |---|---|---|
 | measurement code (`srvco/measure.py`) | built, pytest cases pass | `make test` |
-| tank inductor (`spice/srvco_ind.spice`) | built, 2 x (0.25 nH + 1.571 ohm) | hand calculation |
+| tank inductor (`spice/srvco_ind.spice`) | built, 2 x (0.25 nH + 1.571 ohm), not simulated | hand calculation from L = 0.5 nH, Q = 10 at 10 GHz |
 | core, bias, bank, varactor, buffer, top level | not built | none |
 | every row of the specification | open, listed in `signoff/pending` | none |
 
