@@ -1,19 +1,38 @@
 # ----------------------------------------------------------------------
-# Makefile  srvco build, tests and sign-off
+# Makefile  srvco netlists, tests, benches and sign-off
 # ----------------------------------------------------------------------
-PYTHON ?= python3
-CONFIG := signoff/srvco.toml
+PYTHON  ?= python3
+CONFIG  := signoff/srvco.toml
+CELLS   := srvco_core srvco_bias srvco_bank srvco_var srvco_buf
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BENCH   ?= osc
+CORNER  ?= tt
 
-.PHONY: all test signoff pending clean
+.PHONY: all netlist test sim signoff pending clean
 
-all: signoff
+all: netlist
+	signoff sim $(CONFIG) osc --corner tt
+
+# leaf netlists
+# PDK is set here because the machine's default points xschem at another kit.
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --preinit 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@
 
 # tests
-test:
+test: netlist
 	$(PYTHON) -m pytest -q tests
 
-# sign-off
-signoff:
+# one bench at one corner
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# sign-off, every corner
+signoff: netlist
 	signoff run $(CONFIG)
 
 pending:

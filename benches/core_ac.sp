@@ -1,0 +1,45 @@
+core_ac  port impedance and noise of srvco_core
+* ----------------------------------------------------------------------
+* core_ac.sp  core port impedance and noise at f0
+* ----------------------------------------------------------------------
+
+* supply and bias replica
+vcc   vcc 0 {vdd}
+vx    vcc vbx 0.03
+rvb   vbx vb  30
+ibias vcc vtail 2m
+xmm   vtail vtail 0 0 sg13_lv_nmos w=90u l=0.13u ng=9
+cvt   vtail 0 20p
+
+* core, driven at its port by a current
+xcore vcc 0 vb vtail e1 e2 srvco_core
+iport e2 e1 dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let ve = v(e1)
+let itail = 1e3 * (-i(vcc)/2 - 1m)
+echo "ve_dc_v = $&ve"
+echo "i_side_ma = $&itail"
+
+* port impedance at f0
+ac lin 1 10g 10g
+let z = v(e1) - v(e2)
+let rz = real(z)
+let xz = imag(z)
+echo "rz_port_ohm = $&rz"
+echo "xz_port_ohm = $&xz"
+
+* port noise at f0
+noise v(e1, e2) iport lin 1 10g 10g 1
+setplot noise1
+let vn = onoise_spectrum
+let tail1 = onoise_n.xcore.xmt1.nsg13_lv_nmos
+let tail2 = onoise_n.xcore.xmt2.nsg13_lv_nmos
+let vn_nv = 1e9 * vn
+let share = (tail1^2 + tail2^2) / vn^2
+echo "vn_port_nv = $&vn_nv"
+echo "tail_share = $&share"
+.endc
+.end

@@ -1,0 +1,102 @@
+core_vi  large-signal port V-I of srvco_core at f0
+* ----------------------------------------------------------------------
+* core_vi.sp  describing function of the core port at f0
+* ----------------------------------------------------------------------
+.param i0 = 32m
+
+* supply and bias replica
+vcc   vcc 0 {vdd}
+vx    vcc vbx 0.03
+rvb   vbx vb  30
+ibias vcc vtail 2m
+xmm   vtail vtail 0 0 sg13_lv_nmos w=90u l=0.13u ng=9
+cvt   vtail 0 20p
+
+* core, driven by a sinusoidal port current at f0
+xcore vcc 0 vb vtail e1 e2 srvco_core
+iport e2 e1 dc 0 sin(0 {i0} 10g)
+
+* tail replica for its current against V_DS
+xtr   dtr vtail 0 0 sg13_lv_nmos w=2300u l=0.13u ng=230
+vtr   dtr 0 0.3
+
+.save i(vtr) v(e1) v(e2) v(xcore.c1) v(xcore.c2) v(xcore.b1) v(xcore.b2) v(vtail)
+.save @q.xcore.xd2_1.qnpn13g2[ic] @q.xcore.xd2_1.qnpn13g2[ib]
+
+.control
+set num_threads=1
+
+* loss of the series tank, 3.14 ohm, and its capacitor branches
+let rtank = 3.45
+let amps = vector(7)
+let amps = 0.016 + 0.004 * vector(7)
+let rport = vector(7)
+let k = 0
+while k < 7
+  let ia = amps[k]
+  alterparam i0 = $&ia
+  reset
+  tran 1p 3n 2n
+  let vp = v(e1) - v(e2)
+  let ps = vp * sin(2 * pi * 10e9 * time)
+  let area = integ(ps)
+  let rport[k] = 2 * area[length(area) - 1] / 1e-9 / ia
+  let k = k + 1
+end
+
+* amplitude where the core just cancels the tank's loss
+let k = 0
+let found = 0
+while k < 6
+  if found = 0
+    if (rport[k] + rtank) * (rport[k + 1] + rtank) le 0
+      let fraction = (rport[k] + rtank) / (rport[k] - rport[k + 1])
+      let found = amps[k] + fraction * (amps[k + 1] - amps[k])
+    end
+  end
+  let k = k + 1
+end
+let i0_ma = 1e3 * found
+let r32 = rport[4]
+echo "r_port_32ma_ohm = $&r32"
+echo "i0_ma = $&i0_ma"
+
+* headroom and limiter at that amplitude
+alterparam i0 = $&found
+reset
+tran 1p 3n 2n
+let vce1 = v(xcore.c1) - v(e1)
+let vce2 = v(xcore.c2) - v(e2)
+let vbc1 = v(xcore.b1) - v(xcore.c1)
+let vbc2 = v(xcore.b2) - v(xcore.c2)
+let idiode = 4 * (@q.xcore.xd2_1.qnpn13g2[ic] + @q.xcore.xd2_1.qnpn13g2[ib])
+let vce_min = vecmin(vce1)
+if vecmin(vce2) < vce_min
+  let vce_min = vecmin(vce2)
+end
+let vbc_max = vecmax(vbc1)
+if vecmax(vbc2) > vbc_max
+  let vbc_max = vecmax(vbc2)
+end
+let ve_min = vecmin(v(e1))
+let ve_avg = mean(v(e1))
+let id_peak_ma = 1e3 * vecmax(idiode)
+let id_min_ma = 1e3 * vecmin(idiode)
+echo "vce_min_v = $&vce_min"
+echo "vbc_max_v = $&vbc_max"
+echo "ve_trough_v = $&ve_min"
+echo "id_peak_ma = $&id_peak_ma"
+echo "id_min_ma = $&id_min_ma"
+
+* tail current at the trough against its DC value
+set vtrough = $&ve_min
+alter vtr dc = $&ve_avg
+op
+let idc = -i(vtr)
+set idcvalue = $&idc
+alter vtr dc = $vtrough
+op
+let tail_trough_pct = -100 * i(vtr) / $idcvalue
+echo "tail_trough_pct = $&tail_trough_pct"
+.endc
+.end
