@@ -80,6 +80,13 @@ def frequency(time, signal, start):
     return cycles / (last - first)
 
 
+def cycle_mean(time, signal, reference, start):
+    """Mean of `signal` over the whole cycles of `reference` after `start`."""
+    first, last, cycles = whole_cycles(time, reference, start)
+    grid = np.linspace(first, last, 64 * cycles, endpoint=False)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
 def fundamental(time, signal, start):
     """Amplitude of the fundamental over whole cycles after `start`."""
     first, last, cycles = whole_cycles(time, signal, start)
@@ -112,11 +119,21 @@ def envelope(time, signal):
     return np.array(times), np.array(peaks)
 
 
+def cycle_envelope(time, signal):
+    """Half-cycle peaks averaged in adjacent pairs.
+
+    A tank current with even harmonics has unequal positive and negative
+    peaks; pairing them keeps that alternation out of the flatness test.
+    """
+    times, peaks = envelope(time, signal)
+    return 0.5 * (times[:-1] + times[1:]), 0.5 * (peaks[:-1] + peaks[1:])
+
+
 def settled_amplitude(time, current):
     """Tank-current amplitude, refused unless settled over the last 10 ns."""
     if time[-1] - time[0] < SETTLE_WINDOW_S:
         raise MeasureError("run shorter than the 10 ns settling window")
-    times, peaks = envelope(time, current)
+    times, peaks = cycle_envelope(time, current)
     window = times >= time[-1] - SETTLE_WINDOW_S
     if np.count_nonzero(window) < 8:
         raise MeasureError("too few half cycles in the settling window")
@@ -133,7 +150,7 @@ def settled_amplitude(time, current):
 def t90(time, current, start):
     """Time from `start` until the envelope last crosses 90 % of its final value."""
     final = settled_amplitude(time, current)
-    times, peaks = envelope(time, current)
+    times, peaks = cycle_envelope(time, current)
     below = np.nonzero(peaks < 0.9 * final)[0]
     if len(below) == 0:
         raise MeasureError("envelope never below 90 %: no start-up seen")
@@ -151,12 +168,12 @@ def t90(time, current, start):
 # ----------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file: tank current, then OUTP - OUTN")
+    parser.add_argument("data", help="wrdata file: tank current, OUTP - OUTN, supply power")
     parser.add_argument("--enable", type=float, default=1e-9, help="EN edge time, s")
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
     try:
-        time, (current, output) = read_wrdata(args.data, 2)
+        time, (current, output, power) = read_wrdata(args.data, 3)
         amplitude = settled_amplitude(time, current)
         start = time[-1] - SETTLE_WINDOW_S
         figures = {
@@ -164,6 +181,7 @@ def main(argv=None):
             "i_tank_ma": 1e3 * amplitude,
             "swing_mvpp": 2e3 * fundamental(time, output, start),
             "t90_ns": 1e9 * t90(time, current, args.enable),
+            "power_mw": 1e3 * cycle_mean(time, power, current, start),
         }
     except (MeasureError, OSError) as error:
         print(f"measure: refused: {error}", file=sys.stderr)

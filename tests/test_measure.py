@@ -47,6 +47,12 @@ def test_t90_of_known_envelope():
     assert measure.t90(time, current, 1e-9) == pytest.approx(expected, abs=0.1e-9)
 
 
+def test_even_harmonic_is_not_unsettled():
+    time, current = tank(lambda t: 0.032 + 0 * t)
+    current = current + 0.002 * np.sin(2 * np.pi * 2 * 10.07e9 * time + 1.0)
+    assert measure.settled_amplitude(time, current) == pytest.approx(0.032, rel=2e-3)
+
+
 def test_decaying_tank_fails():
     time, current = tank(lambda t: 0.1 * np.exp(-t / 100e-9))
     with pytest.raises(measure.MeasureError, match="not flat"):
@@ -68,19 +74,29 @@ def test_small_tank_current_fails():
 def test_command_prints_figures(tmp_path, capsys):
     time, current = tank(lambda t: 0.032 * (1 - np.exp(-np.maximum(t - 1e-9, 0) / 1e-9)))
     output = 0.3 * current / 0.032
+    power = 0.114 + 0.02 * np.cos(2 * np.pi * 2 * 10.07e9 * time)
     path = tmp_path / "osc.dat"
-    write(path, time, current, output)
+    write(path, time, current, output, power)
     assert measure.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["f_ghz"]) == pytest.approx(10.07, rel=1e-4)
     assert float(printed["i_tank_ma"]) == pytest.approx(32, rel=5e-3)
     assert float(printed["swing_mvpp"]) == pytest.approx(600, rel=5e-3)
+    assert float(printed["power_mw"]) == pytest.approx(114, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["truncated.dat", "garbled.dat"])
-def test_bad_ngspice_output_fails(name, capsys):
+def test_supply_mean_is_over_whole_cycles():
+    time, current = tank(lambda t: 0.032 + 0 * t)
+    ripple = 0.05 * np.sin(2 * np.pi * 10.07e9 * time + 0.3) ** 2
+    assert measure.cycle_mean(time, ripple, current, 5e-9) == pytest.approx(0.025, rel=2e-3)
+
+
+@pytest.mark.parametrize("name, reason", [("truncated.dat", "fields, expected 6"),
+                                          ("garbled.dat", "unparsed line")])
+def test_bad_ngspice_output_fails(name, reason, capsys):
     assert measure.main([str(CASES / name)]) == 1
-    assert "refused" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "refused" in error and reason in error
 
 
 def test_missing_file_fails(capsys):

@@ -1,0 +1,69 @@
+osc  whole srvco from enable, started from noise
+* ----------------------------------------------------------------------
+* osc.sp  whole macro from enable, started from noise
+* ----------------------------------------------------------------------
+.include $ROOT/spice/srvco_ind.spice
+.include $ROOT/spice/srvco.spice
+
+* supply
+vsup  vsup 0 {vdd}
+rsup  vsup vcc 10m
+
+* reference, enable, band 01, mid tune
+iref  0 iref 100u
+rref  iref 0 1meg
+ven   ensrc 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+ren   ensrc en 1k
+vb1   b1src 0 0
+rb1   b1src b1 1k
+vb0   b0src 0 {vdd}
+rb0   b0src b0 1k
+vtune vtsrc 0 0.6
+rtune vtsrc vtune 10k
+
+xdut  vcc 0 iref en vtune b1 b0 outp outn srvco
+
+* divider-input load, 100 ohm differential and 20 fF a side
+xrl   outp outn 0 rsil w=1e-6 l=13e-6
+xclp  outp 0 cparasitic c=20f
+xcln  outn 0 cparasitic c=20f
+
+* start-up seed: the load's thermal noise, sqrt(4kT/100) over 500 GHz
+iseed 0 outp dc 0 trrandom(2 1p 0 9.1u 0)
+
+.save i(vsup) v(vsup) v(outp) v(outn) v(xdut.e1) v(xdut.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
++ v(xdut.xcore.t1) v(xdut.xcore.t2) v(vcc) @l.xdut.xind.l1[i]
+
+.control
+set num_threads=1
+tran 1p 40n 0 2p
+let itank = @l.xdut.xind.l1[i]
+let vout = v(outp) - v(outn)
+let psup = -i(vsup) * v(vsup)
+wrdata osc.dat itank vout psup
+
+* collector-emitter peaks: followers, limiters, buffer
+let vce_max = vecmax(v(xdut.xcore.c1) - v(xdut.e1))
+let vce = vecmax(v(xdut.xcore.c2) - v(xdut.e2))
+if vce > vce_max
+  let vce_max = vce
+end
+let vce = vecmax(v(xdut.xcore.t1) - v(xdut.e1))
+if vce > vce_max
+  let vce_max = vce
+end
+let vce = vecmax(v(xdut.xcore.t2) - v(xdut.e2))
+if vce > vce_max
+  let vce_max = vce
+end
+let vce = vecmax(v(vcc) - v(outp))
+if vce > vce_max
+  let vce_max = vce
+end
+let vce = vecmax(v(vcc) - v(outn))
+if vce > vce_max
+  let vce_max = vce
+end
+echo "vce_max_v = $&vce_max"
+.endc
+.end
