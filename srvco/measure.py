@@ -44,9 +44,12 @@ def read_wrdata(path, columns):
     if len(rows) < 16:
         raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
     data = np.array(rows)
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice writes a breakpoint twice; keep the later row
+    data = data[np.append(step > 0, True)]
     time = data[:, 0]
-    if not np.all(np.diff(time) > 0):
-        raise MeasureError(f"{path}: time is not strictly increasing")
     for column in range(1, columns):
         if not np.array_equal(data[:, 2 * column], time):
             raise MeasureError(f"{path}: vector {column + 1} has its own time axis")

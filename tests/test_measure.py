@@ -99,5 +99,24 @@ def test_bad_ngspice_output_fails(name, reason, capsys):
     assert "refused" in error and reason in error
 
 
+def test_repeated_breakpoint_is_read(tmp_path):
+    time, current = tank(lambda t: 0.032 + 0 * t)
+    time = np.insert(time, 5000, time[5000])
+    current = np.insert(current, 5000, current[5000])
+    path = tmp_path / "repeat.dat"
+    write(path, time, current, current)
+    read, (values, _) = measure.read_wrdata(path, 2)
+    assert len(read) == len(time) - 1 and np.all(np.diff(read) > 0)
+
+
+def test_backward_time_fails(tmp_path):
+    time, current = tank(lambda t: 0.032 + 0 * t)
+    time[5000], time[5001] = time[5001], time[5000]
+    path = tmp_path / "backward.dat"
+    write(path, time, current, current)
+    with pytest.raises(measure.MeasureError, match="backwards"):
+        measure.read_wrdata(path, 2)
+
+
 def test_missing_file_fails(capsys):
     assert measure.main([str(CASES / "absent.dat")]) == 1

@@ -398,37 +398,7 @@ C {lab_pin.sym} 1640 560 0 1 {name=l99 sig_type=std_logic lab=plate_y0}
 C {lab_pin.sym} 1640 620 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {Off plates sit at 0.75 VCC, not at VCC, so that with X and Y at +-0.8 V
 no gate-drain voltage passes 1.32 V.} 580 -280 0 0 0.2 0.2 {}
-T {C_FIX} 2000 -170 0 0 0.3 0.3 {}
-T {200 fF differential as an antiparallel pair,
-value set when the tank is assembled} 2000 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 0 0 0 {name=Cfix_x
-model=cap_cmim
-w=8.11e-6
-l=8.11e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l101 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2020 30 0 1 {name=l102 sig_type=std_logic lab=Y}
-C {sg13g2_pr/cap_cmim.sym} 2140 0 0 0 {name=Cfix_y
-model=cap_cmim
-w=8.11e-6
-l=8.11e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 2140 -30 0 1 {name=l103 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2140 30 0 1 {name=l104 sig_type=std_logic lab=X}
-C {sg13g2_pr/cap_cpara.sym} 2020 140 0 0 {name=Cbottom_fix_y
-model=cparasitic
-C=10.0f
-spiceprefix=X}
-C {lab_pin.sym} 2020 110 0 1 {name=l105 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2020 170 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2140 140 0 0 {name=Cbottom_fix_x
-model=cparasitic
-C=10.0f
-spiceprefix=X}
-C {lab_pin.sym} 2140 110 0 1 {name=l107 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2140 170 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {no fixed capacitor: the off switches already give the tank its fixed part} 2000 -170 0 0 0.2 0.2 {}
 T {wire loads} 2000 330 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2020 440 0 0 {name=Cwire_X
 model=cparasitic
