@@ -1,0 +1,147 @@
+srvco_bias start-up bench
+* ----------------------------------------------------------------------
+* bias_start.sp  bias settling and precharge delay after enable
+* ----------------------------------------------------------------------
+
+.param ten   = 1n
+.param tkick = 2n
+.param kick  = 0.38
+.param vrest = 0.68
+.param vsink = 0.3
+.param beta  = 300
+
+* ---- supplies and inputs ---------------------------------------------
+vbias  vcc     0  {vdd}
+ven    en_src  0  pwl(0 0 {ten} 0 {ten+100p} {vdd})
+ren    en_src  en 1k
+iref   0       iref 100u
+rref   iref    0  1meg
+
+xbias  vcc 0 iref en vb vtail vvar pre srvco_bias
+
+* ---- tail and sink gates ---------------------------------------------
+* Drains held at 0.3 V. The core's base current follows its tails at beta 300.
+vcore  core_drain    0  {vsink}
+vsinks buffer_drain  0  {vsink}
+xtail1 core_drain   vtail 0 0 sg13_lv_nmos w=2000u l=0.13u ng=200
+xtail2 core_drain   vtail 0 0 sg13_lv_nmos w=2000u l=0.13u ng=200
+xsink1 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
+xsink2 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
+fbase  vb base_load vcore {-1/beta}
+vbase  base_load 0 0
+
+* ---- varactor bias nodes ---------------------------------------------
+* Four 10 pF DC blocks on VVAR through their precharge switches. The far
+* plates fall with the emitters 1 ns after enable.
+vplate plate 0 pwl(0 {vrest} {tkick} {vrest} {tkick+100p} {vrest-kick})
+rnode1 vvar node1 1k
+rnode2 vvar node2 1k
+rnode3 vvar node3 1k
+rnode4 vvar node4 1k
+xblock1 node1 plate cap_cmim w=81.6u l=81.6u
+xblock2 node2 plate cap_cmim w=81.6u l=81.6u
+xblock3 node3 plate cap_cmim w=81.6u l=81.6u
+xblock4 node4 plate cap_cmim w=81.6u l=81.6u
+
+* ---- precharge switch gates ------------------------------------------
+xgate1 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgate2 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgate3 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgate4 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgate5 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgate6 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgate7 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgate8 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xwire  pre 0 cparasitic C=50f
+
+.tran 20p 150n
+.save v(vcc) v(en) v(vb) v(vtail) v(vvar) v(pre) i(vbias) i(vbase)
+
+.control
+set num_threads=1
+run
+
+* ---- final and idle values ------------------------------------------
+let last       = length(time) - 1
+let supply     = i(vbias)
+let enable     = v(en)
+let precharge  = v(pre)
+let vcc_level  = v(vcc)[0]
+let half       = vcc_level / 2
+let vtail_end  = v(vtail)[last]
+let vb_end     = v(vb)[last]
+let vvar_end   = v(vvar)[last]
+let supply_end = supply[last]
+let base_end   = i(vbase)[last]
+let index = 0
+while time[index] < 0.9n
+  let index = index + 1
+end
+let supply_off = supply[index]
+
+* ---- enable and precharge edges at VCC/2 ---------------------------
+let index = 1
+while enable[index] < half
+  let index = index + 1
+end
+let en_edge = time[index-1] + (half - enable[index-1]) * (time[index] - time[index-1]) / (enable[index] - enable[index-1])
+while precharge[index] > half
+  let index = index + 1
+end
+let pre_edge = time[index-1] + (precharge[index-1] - half) * (time[index] - time[index-1]) / (precharge[index-1] - precharge[index])
+
+* ---- settling, from the last sample outside the band ---------------
+* VB is judged against its own step (VCC - VB), the others against their
+* final value, since both start from zero.
+let vx_end   = vcc_level - vb_end
+let tail_err = abs(v(vtail) - vtail_end) / vtail_end
+let vx_err   = abs(v(vb) - vb_end) / vx_end
+let vvar_err = abs(v(vvar) - vvar_end) / vvar_end
+let settle = vector(3)
+let index = last
+while index > 0
+  if tail_err[index] > 0.02
+    break
+  end
+  let index = index - 1
+end
+let settle[0] = time[index]
+let index = last
+while index > 0
+  if vx_err[index] > 0.02
+    break
+  end
+  let index = index - 1
+end
+let settle[1] = time[index]
+let index = last
+while index > 0
+  if vvar_err[index] > 0.02
+    break
+  end
+  let index = index - 1
+end
+let settle[2] = time[index]
+
+* ---- figures ---------------------------------------------------------
+let vtail_settle_ns = (settle[0] - en_edge) * 1e9
+let vb_settle_ns    = (settle[1] - en_edge) * 1e9
+let vvar_settle_ns  = (settle[2] - en_edge) * 1e9
+let pre_delay_ns    = (pre_edge - en_edge) * 1e9
+let vtail_v         = vtail_end
+let vx_mv           = vx_end * 1e3
+let vvar_v          = vvar_end
+let i_bias_ma       = (-supply_end - base_end) * 1e3
+let i_off_ua        = -supply_off * 1e6
+echo "vtail_settle_ns = $&vtail_settle_ns"
+echo "vb_settle_ns = $&vb_settle_ns"
+echo "vvar_settle_ns = $&vvar_settle_ns"
+echo "pre_delay_ns = $&pre_delay_ns"
+echo "vtail_v = $&vtail_v"
+echo "vx_mv = $&vx_mv"
+echo "vvar_v = $&vvar_v"
+echo "i_bias_ma = $&i_bias_ma"
+echo "i_off_ua = $&i_off_ua"
+.endc
+
+.end
