@@ -3,13 +3,14 @@ core_ac  port impedance and noise of srvco_core
 * core_ac.sp  core port impedance and noise at f0
 * ----------------------------------------------------------------------
 
-* supply and bias replica
-vcc   vcc 0 {vdd}
-vx    vcc vbx 0.03
-rvb   vbx vb  30
-ibias vcc vtail 2m
-xmm   vtail vtail 0 0 sg13_lv_nmos w=90u l=0.13u ng=9
-cvt   vtail 0 20p
+* supply and the macro's own bias
+vcc   vcc  0 {vdd}
+vccb  vccb 0 {vdd}
+iref  0 iref 100u
+rref  iref 0 1meg
+ven   ensrc 0 {vdd}
+ren   ensrc en 1k
+xbias vccb 0 iref en vb vtail vvar pre srvco_bias
 
 * core, driven at its port by a current
 xcore vcc 0 vb vtail e1 e2 srvco_core
@@ -19,7 +20,7 @@ iport e2 e1 dc 0 ac 1
 set num_threads=1
 op
 let ve = v(e1)
-let itail = 1e3 * (-i(vcc)/2 - 1m)
+let itail = -1e3 * i(vcc) / 2
 echo "ve_dc_v = $&ve"
 echo "i_side_ma = $&itail"
 

@@ -4,20 +4,21 @@ core_vi  large-signal port V-I of srvco_core at f0
 * ----------------------------------------------------------------------
 .param i0 = 32m
 
-* supply and bias replica
-vcc   vcc 0 {vdd}
-vx    vcc vbx 0.03
-rvb   vbx vb  30
-ibias vcc vtail 2m
-xmm   vtail vtail 0 0 sg13_lv_nmos w=90u l=0.13u ng=9
-cvt   vtail 0 20p
+* supply and the macro's own bias
+vcc   vcc  0 {vdd}
+vccb  vccb 0 {vdd}
+iref  0 iref 100u
+rref  iref 0 1meg
+ven   ensrc 0 {vdd}
+ren   ensrc en 1k
+xbias vccb 0 iref en vb vtail vvar pre srvco_bias
 
 * core, driven by a sinusoidal port current at f0
 xcore vcc 0 vb vtail e1 e2 srvco_core
 iport e2 e1 dc 0 sin(0 {i0} 10g)
 
 * tail replica for its current against V_DS
-xtr   dtr vtail 0 0 sg13_lv_nmos w=2300u l=0.13u ng=230
+xtr   dtr vtail 0 0 sg13_lv_nmos w=2000u l=0.13u ng=200
 vtr   dtr 0 0.3
 
 .save i(vtr) v(e1) v(e2) v(xcore.c1) v(xcore.c2) v(xcore.b1) v(xcore.b2) v(vtail)
@@ -28,11 +29,10 @@ set num_threads=1
 
 * loss of the series tank, 3.14 ohm, and its capacitor branches
 let rtank = 3.45
-let amps = vector(7)
-let amps = 0.016 + 0.004 * vector(7)
-let rport = vector(7)
+let amps = 0.012 + 0.004 * vector(10)
+let rport = vector(10)
 let k = 0
-while k < 7
+while k < 10
   let ia = amps[k]
   alterparam i0 = $&ia
   reset
@@ -47,7 +47,7 @@ end
 * amplitude where the core just cancels the tank's loss
 let k = 0
 let found = 0
-while k < 6
+while k < 9
   if found = 0
     if (rport[k] + rtank) * (rport[k + 1] + rtank) le 0
       let fraction = (rport[k] + rtank) / (rport[k] - rport[k + 1])
@@ -56,9 +56,15 @@ while k < 6
   end
   let k = k + 1
 end
-let i0_ma = 1e3 * found
-let r32 = rport[4]
+let r32 = rport[5]
 echo "r_port_32ma_ohm = $&r32"
+
+* no crossing in 12 to 48 mA: leave every amplitude figure out
+if found = 0
+  echo "core_vi: the port loss line is not crossed between 12 and 48 mA"
+  quit 1
+end
+let i0_ma = 1e3 * found
 echo "i0_ma = $&i0_ma"
 
 * headroom and limiter at that amplitude

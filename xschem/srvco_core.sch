@@ -123,8 +123,8 @@ T {C_C 2.5 pF, bottom plate on the base} 1100 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1150 -550 0 0 {name=CC1 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -580 0 0 {name=l83 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 1150 -520 0 0 {name=l84 sig_type=std_logic lab=B1}
-T {tail 45 mA, 10 um fingers} 1100 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -250 0 0 {name=MT1 l=0.13u w=2300u ng=230 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 45 mA, 10 um fingers, 22.5 uA/um like the bias master} 1100 -330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -250 0 0 {name=MT1 l=0.13u w=2000u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1170 -280 0 1 {name=l85 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 1130 -250 0 0 {name=l86 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 1170 -220 0 1 {name=l87 sig_type=std_logic lab=VSS}
@@ -252,8 +252,8 @@ T {C_C 2.5 pF, bottom plate on the base} 3500 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 3550 -550 0 0 {name=CC2 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3550 -580 0 0 {name=l177 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 3550 -520 0 0 {name=l178 sig_type=std_logic lab=B2}
-T {tail 45 mA, 10 um fingers} 3500 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3550 -250 0 0 {name=MT2 l=0.13u w=2300u ng=230 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 45 mA, 10 um fingers, 22.5 uA/um like the bias master} 3500 -330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3550 -250 0 0 {name=MT2 l=0.13u w=2000u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3570 -280 0 1 {name=l179 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 3530 -250 0 0 {name=l180 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 3570 -220 0 1 {name=l181 sig_type=std_logic lab=VSS}

@@ -1,0 +1,69 @@
+push  supply pushing, lowest and highest bands
+* ----------------------------------------------------------------------
+* push.sp  supply pushing at mid tune
+* ----------------------------------------------------------------------
+.include $ROOT/spice/srvco_ind.spice
+.include $ROOT/spice/srvco.spice
+
+* supply, set per point; a 10 mV step for the dynamic figure
+vsup  vsup 0 pwl(0 1.2 15n 1.2 15.1n 1.21)
+rsup  vsup vcc 10m
+
+* reference, enable held high, mid tune
+iref  0 iref 100u
+rref  iref 0 1meg
+ven   ensrc 0 1.2
+ren   ensrc en 1k
+vb1   b1src 0 0
+rb1   b1src b1 1k
+vb0   b0src 0 0
+rb0   b0src b0 1k
+vtune vtsrc 0 0.6
+rtune vtsrc vtune 10k
+
+xdut  vcc 0 iref en vtune b1 b0 outp outn srvco
+
+* divider-input load
+xrl   outp outn 0 rsil w=1e-6 l=13e-6
+xclp  outp 0 cparasitic c=20f
+xcln  outn 0 cparasitic c=20f
+
+* start near the final amplitude, off balance
+.ic v(xdut.x)=0.84 v(xdut.y)=-0.16
+
+.save @l.xdut.xind.l1[i] v(outp) v(outn)
+
+.control
+set num_threads=1
+
+* static pushing: bands 00 and 11 at 1.14 V and 1.26 V
+foreach code 00 11
+  foreach supply 1.14 1.26
+    alter @vsup[pwl] = [ 0 $supply 20n $supply ]
+    alter @ven[dc] = $supply
+    alter vb1 dc = 0
+    alter vb0 dc = 0
+    if $code = 11
+      alter vb1 dc = $supply
+      alter vb0 dc = $supply
+    end
+    tran 2p 20n 0 2p
+    let itank = @l.xdut.xind.l1[i]
+    let vout = v(outp) - v(outn)
+    set name = push_{$code}_{$supply}.dat
+    wrdata $name itank vout
+    destroy all
+  end
+end
+
+* dynamic pushing: band 00, 10 mV supply step at 15 ns
+alter @vsup[pwl] = [ 0 1.2 15n 1.2 15.1n 1.21 30n 1.21 ]
+alter @ven[dc] = 1.2
+alter vb1 dc = 0
+alter vb0 dc = 0
+tran 2p 30n 0 2p
+let itank = @l.xdut.xind.l1[i]
+let vout = v(outp) - v(outn)
+wrdata push_step.dat itank vout
+.endc
+.end
