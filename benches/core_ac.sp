@@ -23,6 +23,8 @@ let ve = v(e1)
 let itail = -1e3 * i(vcc) / 2
 echo "ve_dc_v = $&ve"
 echo "i_side_ma = $&itail"
+let vt = v(vtail)
+echo "vtail_v = $&vt"
 
 * port impedance at f0
 ac lin 1 10g 10g
