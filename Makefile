@@ -10,8 +10,9 @@ CORNER  ?= tt
 
 .PHONY: all netlist test sim signoff pending clean
 
+# whole circuit at typical, no mismatch samples
 all: netlist
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0 --at vdd=1.2
 
 # leaf netlists
 # PDK is set here because the machine's default points xschem at another kit.

@@ -1,18 +1,149 @@
-# Design review table
+.. ----------------------------------------------------------------------
+.. design_review.rst  findings on the srvco plan and their guards
+.. ----------------------------------------------------------------------
 
-Each finding of the design review of the plan is listed below with the test or run that guards it. Most
-guards come with circuits that are not built yet, and the step that brings them is named.
+==========================
+srvco design review table
+==========================
 
-| # | finding | guarded by |
-|---|---|---|
-| R1 | negative resistance overstated by beta*R_L alone | not yet built: core .ac bench (Re Z_port), with srvco_core |
-| R2 | limiter folds back early, I0 below target | not yet built: core V-I describing-function bench, with srvco_core |
-| R3 | VTAIL cannot settle from a 100 uA reference | not yet built: bias start-up bench, with srvco_bias |
-| R4 | tail noise missing from F | not yet built: the model's cos-squared weighted .noise check |
-| R5 | no legal start-up seed | pytest `test_macro_has_no_source` not yet built (needs the netlists); osc bench seed not yet built |
-| R6 | a dead oscillator passes coverage and pushing | pytest `test_decaying_tank_fails`, `test_growing_envelope_fails`, `test_small_tank_current_fails` in tests/test_measure.py (run in CI) |
-| R7 | oxide stress judged at too small a swing | not yet built: bank and varactor stress benches at +-0.8 V |
-| R8 | amplitude ends at fast_hot and slow_cold | not yet built: osc at every corner; crossing runs |
-| R9 | HBT sizes and eq. 21's fifth term | not yet built: pytest of the closed form, with the model |
-| R10 | CI time | measured at each landing; this landing runs no transient |
-| R11 | core reactance moves f0 | not yet built: tune bench with the core .ac reactance counted |
+1. Findings
+===========
+
+The plan was reviewed before any circuit existed, and each finding below was folded into it. The table
+gives the failing case, its severity, the fix or the reason for none, and the test or run that guards it
+today. A guard marked "not built" names the part of the work that brings it. Figures are from schematic
+runs at the typical corner unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guarded by
+   * - R1
+     - Re Z_port taken as −β·R_L alone leaves out 2(r_e + R_E) and the collector pole; band 11 would not
+       start
+     - high
+     - Re Z_port(f0) from an .ac bench of the core, at most −1.3 R_S,total; 16 followers a side
+     - row ``core_port_resistance`` (core_ac: −4.75 ohm at tt, −3.91 ohm at slow_cold, listed)
+   * - R2
+     - the limiter folds back early and I0 settles at 10 to 20 mA
+     - high
+     - describing function of the port V–I at f0 with a sinusoidal port current; the tap trims I0 to
+       32 mA
+     - rows ``core_amplitude_typical``, ``core_limiter_conducts`` (core_vi: 32.3 mA, 15.9 mA diode peak)
+   * - R3
+     - VTAIL fed from 100 µA takes 35 to 84 ns to settle
+     - high
+     - a 2 mA master branch beside the tails, with a start-up pull-up
+     - row ``bias_vtail_settle`` (bias_start: 4.2 ns)
+   * - R4
+     - tail noise left out of F
+     - medium
+     - tail term beside eq. 21 in the model
+     - core_ac prints the tails' share of the port noise (27 %); the model is not built
+   * - R5
+     - a noiseless symmetric netlist never starts, and the seed had no legal place
+     - high
+     - seeded trrandom current at OUTP in osc; .ic in tune and push; no source in the macro
+     - osc at every corner; pytest ``test_macro_has_no_source``
+   * - R6
+     - a dead tank passes coverage and pushing
+     - high
+     - the measurement refuses an envelope under 20 mA or not flat within 1 %
+     - pytest ``test_decaying_tank_fails``, ``test_growing_envelope_fails``,
+       ``test_dead_point_refuses_the_bench``
+   * - R7
+     - oxide stress judged at too small a swing
+     - medium
+     - stress benches at ±0.8 V on X/Y
+     - rows ``bank_oxide`` (1.20 V), ``var_oxide`` (1.20 V); the tune bench's own oxide figure at
+       fast_hot is not built
+   * - R8
+     - I0 ∝ rsil: fast_hot nears cut-off and slow_cold swing falls
+     - high
+     - I0 budget per corner, swing budget at tt
+     - rows ``core_amplitude_corners`` (listed: 18.2 mA at slow_cold), ``output_swing``, ``main_corners``
+   * - R9
+     - HBT sizes inconsistent; eq. 21's fifth term misprinted
+     - medium
+     - sizes stated together; fifth term (R_B/R_S)(1 − R_S/R)
+     - core netlist sizes; the closed-form pytest comes with the model (not built)
+   * - R10
+     - CI time with 84 whole-circuit transients
+     - medium
+     - only osc starts from noise; tune and push start from .ic; the fault aims at the bank bench
+     - CI wall time recorded at each landing
+   * - R11
+     - core reactance moves f0
+     - medium
+     - tank C budget with the core's reactance from the .ac bench
+     - rows ``coverage_low``, ``coverage_high``, ``coverage_overlap`` on the tune bench
+   * - R12
+     - varactor bias noise frequency-modulates the oscillator, outside the estimate
+     - high
+     - megohm rppd lines, segmented; the model adds the FM term
+     - row ``var_noise`` (1.30 nV/√Hz); the model's FM term is not built
+   * - R13
+     - tails out of headroom at slow_cold with V_x = 0.08 V
+     - high
+     - V_x of 0.02 to 0.045 V, anode at a tap
+     - rows ``core_trough_headroom`` (0.21 V at slow_cold), ``core_tail_trough`` (97 %), ``bias_vx``
+   * - R14
+     - no length of rppd reaches 2 nV/√Hz at a 3 pF node
+     - high
+     - 8 pF block, lines of 16 or more pieces
+     - row ``var_noise``
+   * - R15
+     - one varactor's oxide over 1.32 V at typical
+     - high
+     - two varactors in series a side; the pair is biased from VSS to VTUNE because the planned
+       VVAR-to-VTUNE bias does not tune
+     - row ``var_oxide``
+   * - R16
+     - the EN kick leaves the megohm nodes off for tens of µs
+     - high
+     - precharge of the common node at VVAR until PRE falls; the outer nodes rest at VSS through rppd and
+       cannot be held by a switch, so their kick is not fixed
+     - rows ``bias_precharge_delay``, ``var_release_step``; push prints the dynamic pushing; the outer
+       node's recovery is listed
+   * - R17
+     - followers near saturation at fast_hot
+     - medium
+     - V_CE,min and V_BC,max printed by core_vi beside I0
+     - core_vi at fast_hot: I0 above 40 mA, listed
+   * - R18
+     - each phase-noise lever breaks another row
+     - medium
+     - every lever is rechecked against power and headroom when taken
+     - no lever taken yet
+
+2. Cases from the second reading
+================================
+
+Two further cases were worked through the plan. Both held, and both were already folded into the plan
+as R12 and R13 before the circuits were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guarded by
+   * - S1
+     - a 6 kohm VVAR bias gives 10 nV/√Hz, which frequency-modulates the tank to about −108.7 dBc/Hz at
+       1 MHz while the estimate prints −111.9
+     - high
+     - megohm segmented lines behind 8 pF blocks; FM term in the model
+     - row ``var_noise``; the model's FM term is not built
+   * - S2
+     - with V_x = 0.08 V the tails leave saturation at the trough at slow_cold
+     - high
+     - V_x = 0.033 V at tt (24.7 mV at slow_cold), core run at slow_cold
+     - rows ``core_trough_headroom``, ``core_tail_trough`` at slow_cold (core_vi: 0.21 V, 97 %)

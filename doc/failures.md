@@ -1,4 +1,85 @@
 # Design failures
 
-Each design failure met is noted here with its cause and fix. No circuit has been simulated yet, so there
-is no entry.
+Each design failure met while building srvco is noted below with its cause and its fix. Figures come from
+schematic runs of the named bench; none comes from an extracted layout.
+
+## 1. Core
+
+**Tail current above its budget with the macro's own bias.** With tails of 2300 µm the core carried
+51 mA a side and the whole circuit drew 146 mW at typical (osc, tt), over the 140 mW row. The first sizing
+had used a bench replica of the bias, whose master sat at a different drain voltage. Fix: tails of
+2000 µm at the bias master's 22.5 µA/µm, which gives 44.8 mA a side (core_ac, tt) and 130 mW (osc, tt).
+
+**Tank current spreads with the corners.** The describing-function amplitude is 18.2 mA at slow_cold,
+32.3 mA at typical and above 40 mA at fast_hot (core_vi). The clamp offset ΔV = I_B·R_tap − V_x carries
+both the tail current, which follows the tails' drain voltage (35.5, 44.8 and 56.5 mA a side in core_ac),
+and rsil's +3100 ppm/K, so ΔV runs from about 63 mV to 144 mV. Not fixed yet: the rows core_amplitude_corners
+and main_corners at slow_cold stand in the pending list with this analysis.
+
+**Supply pushing about ten times over its row.** The push bench at typical gives 1086 MHz/V in band 00 and
+581 MHz/V in band 11. The tank current moves from 27 mA to 37 mA between 1.14 V and 1.26 V because the
+follower emitters, and so the tails' drains, follow VCC, and a 0.13 µm tail has only about 30 ohm of output resistance
+(kit DC sweep at tt: 42.8 mA at 0.3 V, 46.1 mA at 0.4 V). Two trials did not help enough: tails of
+0.5 µm (6000 µm wide) still moved 6.3 mA over the supply range, and a 0.5 µm PMOS mirror in the bias
+moved 6.1 mA against 6.7 mA (core_ac, tt, 1.14 V and 1.26 V), while VTAIL settled 0.15 ns past its row.
+Both trials were reverted. The remaining lever is a clamp referred to IREF-derived drops rather than
+to the tail current, or a tail held at a fixed drain voltage; the row stays pending.
+
+## 2. Band bank
+
+**No room for a fixed tank capacitor.** The bank's switches add about 270 fF when off, so with the planned
+200 fF fixed capacitor the tank sat at 8.77 GHz in band 01 (osc with stand-in bias and varactor, tt).
+Fix: no fixed capacitor; the off switches provide the fixed part.
+
+**Band overlap of 22 MHz.** With 133 fF MIM units the band step was 43.7 fF (bank, tt) and the least overlap
+between adjacent bands 22.6 MHz (tune, tt), too little for the MIM corners. Fix: 120 fF units, which give a
+36.8 fF step (bank, tt).
+
+**Bit 1 branch built with bit 0's MIM.** An early cut gave a 27 fF step for bit 1 because the switch was
+doubled and the MIM was not. Fix: both bits built from one MIM unit, four a side for bit 1 and two for bit 0.
+
+**Off plates at VCC overstress the switch.** Plates held at VCC would see 1.2 V + 0.8 V against a grounded
+gate, over 1.32 V. Fix: off plates biased at 0.75·VCC by an rhigh divider, giving 1.20 V at most (bank, tt).
+
+## 3. Varactor
+
+**The planned bias does not tune.** With each series pair between VVAR and VTUNE and its midpoint halfway,
+each varactor sweeps only ±0.3 V about 0 V, while the sg13_lv C–V steps sit near −0.37 V (PMOS, gate to
+well) and +0.45 V (NMOS). Fix: each pair biased from VSS to VTUNE, so each device sees −VTUNE/2; the change
+is 75 fF over the tune range (var, tt).
+
+**The 10 pF cap_rfcmim block costs loss.** Its substrate network gives 0.27 ohm referred to the tank
+current at 10 pF. An 8 pF block with a wide feed gives 0.23 ohm (var, tt), still over the 0.15 ohm share;
+the varactor's noise row allows no smaller block.
+
+**Precharge held the common node during .ac.** A PRE source that started high kept the common node at
+VVAR, and C(V) was not monotonic. Fix: the bench starts with PRE low.
+
+## 4. Bias
+
+**605 µA drawn while disabled.** With EN low the VVAR sense PMOS conducted from its drive node into VVAR and
+left the pass device half on. Fix: a series PMOS opens the pass device's supply and the drive node is
+pulled to VSS (0.05 µA, bias_start, tt).
+
+**No VVAR source follower at slow_cold.** An NMOS follower at 0.6 V needs about 1.19 V of gate for 0.5 mA at
+ss and −40 °C. Fix: a PMOS flipped-voltage-follower loop.
+
+**VVAR slow and ringing.** The first pass device settled in 35 to 57 ns, and a larger one overshot to
+0.676 V once the bottom-plate estimate was added. Fix: a 120 µm pass device with a 0.38 V level shift and a
+22 ohm rsil in series with the 20 pF decoupling (5.3, 7.2 and 3.7 ns at tt, slow_cold and fast_hot).
+
+**V_x and the precharge delay short.** V_x fell to 18 mV at slow_cold with β = 800, and PRE released after
+39.5 ns. Fix: a 24 µm VB sink with a 32 ohm R_X, and 1 pF in the delay.
+
+## 5. Benches and measurement
+
+**Unequal half-cycle peaks read as an unsettled tank.** The tank current has even harmonics, so alternate
+half-cycle peaks differ by about 5 % and the 1 % flatness test refused a steady oscillation (osc, tt). Fix:
+the envelope pairs adjacent half cycles before judging flatness; a pytest case with a second harmonic
+guards it.
+
+**Repeated breakpoints refused.** ngspice writes some time points twice, which the reader refused as
+time not increasing. Fix: a repeated point is merged, and time running backwards still fails.
+
+**Measure output read as figures.** `meas` prints its own `name = value` lines, which the sign-off read as
+figures of the bench. Fix: every bench computes with `let` and prints only its own figures.
