@@ -11,37 +11,100 @@ of four bands, an sg13_lv MOS varactor tunes within the band, and an npn13G2 fol
 
 ```
  IREF,EN --> srvco_bias --VB,VTAIL--> srvco_core --E1,E2--> srvco_ind --X,Y--+--> srvco_buf --> OUTP, OUTN
-                 |                                                          |
-                 +--VVAR------------------------------------------> srvco_var (VTUNE)
+                 |   \                                                      |        ^
+                 |    +--VTAIL------------------------------------------------------+
+                 +--VVAR, PRE---------------------------------------> srvco_var (VTUNE)
                                                                     srvco_bank (B1, B0)
 ```
 
-## 2. State of the design
+Each leaf cell is an xschem schematic under `xschem/`, netlisted into `build/netlist/` by the Makefile. The
+top level `spice/srvco.spice` joins them with the lumped inductor `spice/srvco_ind.spice` and estimated wire
+loads.
 
-The following table gives every result that exists. None of the transistor-level circuits is built yet, so
-there is no simulated figure. Each open row of the specification stands in `signoff/pending` with its
-reason, and CI prints that list.
+| cell | content |
+|---|---|
+| srvco_core | two followers of 16 × npn13G2 (Nx = 10), 4.7 ohm rsil loads tapped at 3.0 ohm, 2.5 pF cross-coupling, 3 limiter diodes a side, 2000 µm NMOS tails |
+| srvco_bias | IREF mirror with enable, 2 mA VTAIL master with start-up help, VB = VCC − V_x, VVAR follower loop, PRE delay |
+| srvco_bank | binary bank of 120 fF cap_cmim units (2 and 4 a side) with sg13_lv switches and inverter-pair drivers |
+| srvco_var | per side a cap_rfcmim block and two sg13_lv PMOS varactors in series, biased from VSS to VTUNE through segmented rppd |
+| srvco_buf | per side 2 × npn13G2 followers fed through a capacitive tap, 320 µm NMOS sinks on VTAIL |
+| srvco_ind | 2 × (0.25 nH + 1.5708 ohm), the specification's lumped inductor, outside the drawn core |
 
-| item | state | source |
-|---|---|---|
-| measurement code (`srvco/measure.py`) | built, pytest cases pass | `make test` |
-| tank inductor (`spice/srvco_ind.spice`) | built, 2 x (0.25 nH + 1.571 ohm), not simulated | hand calculation from L = 0.5 nH, Q = 10 at 10 GHz |
-| core, bias, bank, varactor, buffer, top level | not built | none |
-| every row of the specification | open, listed in `signoff/pending` | none |
+## 2. Pins
 
-## 3. Sign-off
+The macro's pins are listed below.
 
-The project needs the `signoff` command, which judges every row of the specification on the benches. Only
-SIGNOFF PASS on its last line means signed off; SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+| pin | direction | level | function |
+|---|---|---|---|
+| VCC, VSS | supply | 1.14 to 1.26 V | supply and ground |
+| IREF | input | NMOS V_GS | 100 µA reference current into the pin |
+| EN | input | CMOS | high enables; low turns every current off |
+| VTUNE | input | 0 to 1.2 V | fine tune, DC high impedance; frequency falls as VTUNE rises |
+| B1, B0 | input | CMOS | band select; code 00 is the highest band |
+| OUTP, OUTN | output | 100 ohm differential | buffered oscillator output |
 
-## 4. Use
+## 3. Results
+
+The table below gives the figures of the whole circuit from the sign-off run of the schematic netlists
+(`signoff run signoff/srvco.toml`, every block as transistors, no extracted layout). Nothing here comes
+from the model, which is not built yet.
+
+| figure | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|
+| frequency, band 01, VTUNE 0.6 V (GHz) | 10.087 | | | 9.6 to 10.4 at tt, met |
+| tank-current amplitude (mA) | 31.7 | 7.5, refused | 41.8 | at least 20, missed at slow_cold |
+| output swing (mVpp differential) | 548 | refused | 750 | at least 300, missed at slow_cold |
+| enable to 90 % of final amplitude (ns) | 15.8 | refused | 12.5 | at most 20, missed at slow_cold |
+| peak V_CE of any npn13G2 at 1.26 V (V) | 1.03 | 1.05 | 0.98 | at most 1.5, met |
+| DC power (mW) | 130.1 | | | at most 140 at tt, met |
+| lowest frequency at the tune ends (GHz) | 9.19 | refused | 9.50 | at most 9.6 |
+| highest frequency at the tune ends (GHz) | 10.75 | refused | 10.99 | at least 10.4 |
+| least overlap of adjacent bands (MHz) | 85 | refused | 117 | at least 0 |
+| supply pushing, bands 00 and 11 (MHz/V) | 1065 | refused | 850 | at most 100, missed |
+| tank current over 10 mismatch samples (mA) | 29.7 to 33.8 | | | at least 20, met |
+| output swing over 10 mismatch samples (mVpp) | 511 to 585 | | | at least 300, met |
+
+"Refused" means that the measurement code found no settled oscillation of at least 20 mA in that run, so
+the bench gave no figure. Phase noise, interior coverage and the model's agreement wait for the model.
+The coverage and swing rows bind on the extracted layout, which is not drawn yet; the schematic figures
+above stand in until then.
+
+## 4. Block benches
+
+Each leaf has its own bench in `benches/`, whose figures are the project's own rows in
+`signoff/srvco.toml`. The figures below come from the same sign-off run.
+
+| bench | figure | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|---|
+| core_ac | Re Z of the core port at 10 GHz (ohm) | −4.75 | −3.91 | −5.25 | at most −4.6, missed at slow_cold |
+| core_vi | amplitude cancelling 3.45 ohm (mA) | 32.3 | 18.2 | 43.1 | 27 to 36, missed at both ends |
+| core_vi | follower emitter at the trough (V) | 0.30 | 0.21 | 0.41 | at least 0.15, met |
+| bias_start | VTAIL settling after EN (ns) | 4.2 | 4.7 | 3.8 | at most 6, met |
+| bias_start | precharge release after EN (ns) | 49.4 | 59.5 | 42.0 | 40 to 80, met |
+| bank | bit 0 and bit 1 steps (fF) | 36.8, 73.9 | 42.5, 85.4 | 31.2, 62.7 | at least 28 and 56, met |
+| bank | largest oxide voltage at ±0.8 V (V) | 1.20 | 1.14 | 1.26 | at most 1.32, met |
+| var | capacitance change over VTUNE (fF) | 75.4 | 72.4 | 77.0 | at least 62, met |
+| var | bias noise at 1 MHz (nV/√Hz) | 1.30 | 1.07 | 1.60 | at most 1.6, met |
+
+## 5. Sign-off
+
+The project needs the `signoff` command, which judges every row of the specification and the project's
+own rows on the benches at the corners tt, slow_cold and fast_hot. Only SIGNOFF PASS on its last line
+means signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its
+reason; CI prints that list.
+
+## 6. Use
+
+The Makefile is the index of what can be run.
 
 | command | what it does |
 |---|---|
-| `make` | runs `signoff run signoff/srvco.toml` at every corner |
+| `make` | netlists the leaves and runs the whole circuit at typical (osc bench) |
+| `make sim BENCH=core_vi CORNER=slow_cold` | one bench at one corner |
+| `make signoff` | `signoff run signoff/srvco.toml`, every bench at every corner |
 | `make test` | the project's test command (pytest) |
 | `make pending` | prints the open items |
 
-`.ci/run` makes a Python venv (numpy, scipy, pytest), runs `make test`, then `make`, and prints the open
-items.
+The osc, tune and push benches call the measurement code (`srvco/measure.py`, `srvco/bands.py`) with
+`python3`, which needs numpy on the path. `.ci/run` makes a Python venv (numpy, scipy, pytest), runs
+`make test`, then `make signoff`, and prints the open items.
