@@ -9,7 +9,7 @@ xcore VCC VSS VB VTAIL E1 E2 srvco_core
 
 * tank: lumped inductor off the core, bank and varactor across X-Y
 xind  E1 X E2 Y srvco_ind
-xbank VCC VSS X Y B1 B0 srvco_bank
+xbank VCC VSS X Y B1 B0 VVAR srvco_bank
 xvar  VCC VSS X Y VTUNE VVAR PRE srvco_var
 
 * output buffer

@@ -14,6 +14,7 @@ C {iopin.sym} -400 -220 0 0 {name=p3 lab=X}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=Y}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=B1}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=B0}
+C {ipin.sym} -400 -60 0 0 {name=p7 lab=VVAR}
 T {bit 1 driver} -40 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Minv1p
 l=0.13u
@@ -71,30 +72,31 @@ spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l17 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 420 90 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {bit 1 plate bias} 580 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 620 -60 0 0 {name=Rtop1
-w=0.5e-6
-l=34e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -60 0 0 {name=Mbias_up1
+l=0.13u
+w=1u
+ng=1
 m=1
-}
-C {lab_pin.sym} 620 -90 0 1 {name=l19 sig_type=std_logic lab=b1_bar}
-C {lab_pin.sym} 620 -30 0 1 {name=l20 sig_type=std_logic lab=bias1}
-T {100k} 650 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 620 60 0 0 {name=Rbottom1
-w=0.5e-6
-l=102e-6
-model=rhigh
-body=VSS
+model=sg13_lv_pmos
 spiceprefix=X
-b=0
-m=1
 }
-C {lab_pin.sym} 620 30 0 1 {name=l21 sig_type=std_logic lab=bias1}
-C {lab_pin.sym} 620 90 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {300k} 650 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 -90 0 1 {name=lb1a sig_type=std_logic lab=VVAR}
+C {lab_pin.sym} 600 -60 0 0 {name=lb1b sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 640 -30 0 1 {name=lb1c sig_type=std_logic lab=bias1}
+C {lab_pin.sym} 640 -60 0 1 {name=lb1d sig_type=std_logic lab=VCC}
+T {off plates at VVAR, not a VCC divider: keeps the off capacitance off the supply} 660 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 60 0 0 {name=Mbias_down1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 30 0 1 {name=lb1e sig_type=std_logic lab=bias1}
+C {lab_pin.sym} 600 60 0 0 {name=lb1f sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 640 90 0 1 {name=lb1g sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 60 0 1 {name=lb1h sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 780 -60 0 0 {name=Rfeed_x1
 w=0.5e-6
 l=34e-6
@@ -280,28 +282,31 @@ spiceprefix=X}
 C {lab_pin.sym} 420 530 0 1 {name=l71 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 420 590 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {bit 0 plate bias} 580 330 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 620 440 0 0 {name=Rtop0
-w=0.5e-6
-l=34e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 440 0 0 {name=Mbias_up0
+l=0.13u
+w=1u
+ng=1
 m=1
-}
-C {lab_pin.sym} 620 410 0 1 {name=l73 sig_type=std_logic lab=b0_bar}
-C {lab_pin.sym} 620 470 0 1 {name=l74 sig_type=std_logic lab=bias0}
-C {sg13g2_pr/rhigh.sym} 620 560 0 0 {name=Rbottom0
-w=0.5e-6
-l=102e-6
-model=rhigh
-body=VSS
+model=sg13_lv_pmos
 spiceprefix=X
-b=0
-m=1
 }
-C {lab_pin.sym} 620 530 0 1 {name=l75 sig_type=std_logic lab=bias0}
-C {lab_pin.sym} 620 590 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 410 0 1 {name=lb0a sig_type=std_logic lab=VVAR}
+C {lab_pin.sym} 600 440 0 0 {name=lb0b sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 640 470 0 1 {name=lb0c sig_type=std_logic lab=bias0}
+C {lab_pin.sym} 640 440 0 1 {name=lb0d sig_type=std_logic lab=VCC}
+T {off plates at VVAR, not a VCC divider: keeps the off capacitance off the supply} 660 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 560 0 0 {name=Mbias_down0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 530 0 1 {name=lb0e sig_type=std_logic lab=bias0}
+C {lab_pin.sym} 600 560 0 0 {name=lb0f sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 640 590 0 1 {name=lb0g sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 560 0 1 {name=lb0h sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 780 440 0 0 {name=Rfeed_x0
 w=0.5e-6
 l=34e-6
@@ -396,7 +401,7 @@ C=3f
 spiceprefix=X}
 C {lab_pin.sym} 1640 560 0 1 {name=l99 sig_type=std_logic lab=plate_y0}
 C {lab_pin.sym} 1640 620 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {Off plates sit at 0.75 VCC, not at VCC, so that with X and Y at +-0.8 V
+T {Off plates sit at VVAR (0.6 V), below VCC, so that with X and Y at +-0.8 V
 no gate-drain voltage passes 1.32 V.} 580 -280 0 0 0.2 0.2 {}
 T {no fixed capacitor: the off switches already give the tank its fixed part} 2000 -170 0 0 0.2 0.2 {}
 T {wire loads} 2000 330 0 0 0.3 0.3 {}
