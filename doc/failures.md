@@ -39,7 +39,18 @@ between adjacent bands 22.6 MHz (tune, tt), too little for the MIM corners. Fix:
 doubled and the MIM was not. Fix: both bits built from one MIM unit, four a side for bit 1 and two for bit 0.
 
 **Off plates at VCC overstress the switch.** Plates held at VCC would see 1.2 V + 0.8 V against a grounded
-gate, over 1.32 V. Fix: off plates biased at 0.75·VCC by an rhigh divider, giving 1.20 V at most (bank, tt).
+gate, over 1.32 V. First fix: off plates biased at 0.75·VCC by an rhigh divider, giving 1.20 V at most
+(bank, tt).
+
+**Off capacitance follows the supply.** With the plates at 0.75·VCC the bank's code-00 capacitance moved
+1.26 fF between 1.14 V and 1.26 V (bank, tt), about 130 MHz/V of pushing in band 00 by itself against a
+20 MHz/V share. Fix: a small inverter powered from VVAR sets the off plates at 0.6 V and the on plates at
+0 V; code 00 now reads 258.29 fF at both supplies and the oxide peak stays at 1.20 V (bank, tt).
+
+**Plate bias noise is a tuning path.** The off plates reach their bias through 100 kohm rhigh feeds, and the
+off junction capacitance moves with the plate voltage (about 175 MHz/V in band 00, from the run above), so
+the feeds' noise frequency-modulates the tank like the varactor's bias lines. Not fixed yet: the
+phase-noise model must carry this term, and the feeds may need a larger plate capacitance.
 
 ## 3. Varactor
 
