@@ -8,7 +8,6 @@ srvco_bias start-up bench
 .param kick  = 0.38
 .param vrest = 0.68
 .param vsink = 0.3
-.param beta  = 300
 
 * ---- supplies and inputs ---------------------------------------------
 vbias  vcc     0  {vdd}
@@ -19,16 +18,14 @@ rref   iref    0  1meg
 
 xbias  vcc 0 iref en vb vtail vvar pre srvco_bias
 
-* ---- tail and sink gates ---------------------------------------------
-* Drains held at 0.3 V. The core's base current follows its tails at beta 300.
-vcore  core_drain    0  {vsink}
+* ---- core and buffer sinks -------------------------------------------
+* The core has its own supply, so its collector current is read apart
+* from the bias cell's. The port is left open: 3 ohm across it oscillates.
+vcore  vcc_core      0  {vdd}
+xcore  vcc_core 0 vb vtail e1 e2 srvco_core
 vsinks buffer_drain  0  {vsink}
-xtail1 core_drain   vtail 0 0 sg13_lv_nmos w=2000u l=0.13u ng=200
-xtail2 core_drain   vtail 0 0 sg13_lv_nmos w=2000u l=0.13u ng=200
 xsink1 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
 xsink2 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
-fbase  vb base_load vcore {-1/beta}
-vbase  base_load 0 0
 
 * ---- varactor bias nodes ---------------------------------------------
 * Four 10 pF DC blocks on VVAR through their precharge switches. The far
@@ -55,7 +52,7 @@ xgate8 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xwire  pre 0 cparasitic C=50f
 
 .tran 20p 150n
-.save v(vcc) v(en) v(vb) v(vtail) v(vvar) v(pre) i(vbias) i(vbase)
+.save v(vcc) v(en) v(vb) v(vtail) v(vvar) v(pre) i(vbias) i(vcore)
 
 .control
 set num_threads=1
@@ -72,7 +69,7 @@ let vtail_end  = v(vtail)[last]
 let vb_end     = v(vb)[last]
 let vvar_end   = v(vvar)[last]
 let supply_end = supply[last]
-let base_end   = i(vbase)[last]
+let core_end   = i(vcore)[last]
 let index = 0
 while time[index] < 0.9n
   let index = index + 1
@@ -131,7 +128,8 @@ let pre_delay_ns    = (pre_edge - en_edge) * 1e9
 let vtail_v         = vtail_end
 let vx_mv           = vx_end * 1e3
 let vvar_v          = vvar_end
-let i_bias_ma       = (-supply_end - base_end) * 1e3
+let i_bias_ma       = -supply_end * 1e3
+let i_tail_ma       = -core_end / 2 * 1e3
 let i_off_ua        = -supply_off * 1e6
 echo "vtail_settle_ns = $&vtail_settle_ns"
 echo "vb_settle_ns = $&vb_settle_ns"
@@ -142,6 +140,7 @@ echo "vx_mv = $&vx_mv"
 echo "vvar_v = $&vvar_v"
 echo "i_bias_ma = $&i_bias_ma"
 echo "i_off_ua = $&i_off_ua"
+echo "i_tail_ma = $&i_tail_ma"
 .endc
 
 .end

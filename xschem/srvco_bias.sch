@@ -242,8 +242,8 @@ C {lab_pin.sym} 1040 820 0 1 {name=l72 sig_type=std_logic lab=VCC}
 T {400 uA} 1170 800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 960 0 0 {name=MP_TAIL
 l=0.2u
-w=200u
-ng=20
+w=10u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -252,7 +252,7 @@ C {lab_pin.sym} 1040 930 0 1 {name=l73 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1000 960 0 0 {name=l74 sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 1040 990 0 1 {name=l75 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 1040 960 0 1 {name=l76 sig_type=std_logic lab=VCC}
-T {2 mA master} 1170 940 0 0 0.25 0.25 {}
+T {100 uA pull-up, loop output} 1170 940 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1100 0 0 {name=MP_REF
 l=0.2u
 w=10u
@@ -283,19 +283,6 @@ C {sg13g2_pr/cap_cpara.sym} 1020 1380 0 0 {name=C_IREF_WIRE model=cparasitic C=5
 C {lab_pin.sym} 1020 1350 0 1 {name=l85 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1020 1410 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {Tail gate} 1800 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 120 0 0 {name=MN_MASTER
-l=0.13u
-w=80u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1940 90 0 1 {name=l87 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 1900 120 0 0 {name=l88 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 1940 150 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 120 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {25 uA/um, 45 mA tails at 0.3 V} 2070 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 260 0 0 {name=C_TAIL
 model=cap_cmim
 w=36u
@@ -317,10 +304,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1940 510 0 1 {name=l95 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1900 540 0 0 {name=l96 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 1900 540 0 0 {name=l96 sig_type=std_logic lab=difference}
 C {lab_pin.sym} 1940 570 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 540 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {trips below final VTAIL} 2070 520 0 0 0.25 0.25 {}
+T {trips once the replica reaches its reference} 2070 520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 680 0 0 {name=MP_KICK
 l=2u
 w=0.5u
@@ -357,7 +344,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2840 90 0 1 {name=l107 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 2800 120 0 0 {name=l108 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 2800 120 0 0 {name=l108 sig_type=std_logic lab=vx_gate}
 C {lab_pin.sym} 2840 150 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2840 120 0 1 {name=l110 sig_type=std_logic lab=VSS}
 T {0.78 mA, V_x 20 mV at slow_cold with beta 800} 2970 100 0 0 0.25 0.25 {}
@@ -494,7 +481,7 @@ C {lab_pin.sym} 3740 1240 0 1 {name=l146 sig_type=std_logic lab=VCC}
 T {mA of charge at start} 3870 1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 3720 1380 0 0 {name=R_DAMP
 w=10u
-l=30u
+l=60u
 model=rsil
 body=VSS
 spiceprefix=X
@@ -503,7 +490,7 @@ m=1
 }
 C {lab_pin.sym} 3720 1350 0 1 {name=l147 sig_type=std_logic lab=VVAR}
 C {lab_pin.sym} 3720 1410 0 1 {name=l148 sig_type=std_logic lab=vvar_damp}
-T {22 ohm, damps the VVAR loop} 3870 1360 0 0 0.25 0.25 {}
+T {44 ohm, 60 degrees of phase margin} 3870 1360 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3720 1520 0 0 {name=C_VVAR
 model=cap_cmim
 w=116u
@@ -599,3 +586,160 @@ C {lab_pin.sym} 4640 930 0 1 {name=l175 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4600 960 0 0 {name=l176 sig_type=std_logic lab=delay_b}
 C {lab_pin.sym} 4640 990 0 1 {name=l177 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 4640 960 0 1 {name=l178 sig_type=std_logic lab=VCC}
+T {Tail current loop} 5400 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 5400 120 0 0 {name=Q_REPLICA
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} 5420 90 0 1 {name=l201 sig_type=std_logic lab=collector}
+C {lab_pin.sym} 5380 120 0 0 {name=l202 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 5420 150 0 1 {name=l203 sig_type=std_logic lab=replica_emitter}
+C {lab_pin.sym} 5420 120 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {one core follower at 1/32, same density} 5550 100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 260 0 0 {name=MN_REPLICA
+l=0.13u
+w=60u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 230 0 1 {name=l205 sig_type=std_logic lab=replica_emitter}
+C {lab_pin.sym} 5380 260 0 0 {name=l206 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 5420 290 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 260 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {tail finger, 1.35 mA at 45 mA a tail} 5550 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 400 0 0 {name=MP_COLLECTOR
+l=0.5u
+w=120u
+ng=12
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 370 0 1 {name=l209 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5380 400 0 0 {name=l210 sig_type=std_logic lab=collector}
+C {lab_pin.sym} 5420 430 0 1 {name=l211 sig_type=std_logic lab=collector}
+C {lab_pin.sym} 5420 400 0 1 {name=l212 sig_type=std_logic lab=VCC}
+T {senses the replica collector} 5550 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 540 0 0 {name=MP_COPY
+l=0.5u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 510 0 1 {name=l213 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5380 540 0 0 {name=l214 sig_type=std_logic lab=collector}
+C {lab_pin.sym} 5420 570 0 1 {name=l215 sig_type=std_logic lab=difference}
+C {lab_pin.sym} 5420 540 0 1 {name=l216 sig_type=std_logic lab=VCC}
+T {1/6 copy, 225 uA} 5550 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 680 0 0 {name=MN_LOOP
+l=0.5u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 650 0 1 {name=l217 sig_type=std_logic lab=difference}
+C {lab_pin.sym} 5380 680 0 0 {name=l218 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 5420 710 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 680 0 1 {name=l220 sig_type=std_logic lab=VSS}
+T {200 uA reference} 5550 660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 820 0 0 {name=MN_DIFFERENCE
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 790 0 1 {name=l221 sig_type=std_logic lab=difference}
+C {lab_pin.sym} 5380 820 0 0 {name=l222 sig_type=std_logic lab=difference}
+C {lab_pin.sym} 5420 850 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 820 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {25 uA excess, IREF density} 5550 800 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 960 0 0 {name=MN_SINK
+l=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 930 0 1 {name=l225 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 5380 960 0 0 {name=l226 sig_type=std_logic lab=difference}
+C {lab_pin.sym} 5420 990 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 960 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {pulls VTAIL down, 4x excess} 5550 940 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 1100 0 0 {name=MP_VX_REF
+l=0.2u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 1070 0 1 {name=l229 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5380 1100 0 0 {name=l230 sig_type=std_logic lab=pmos_gate}
+C {lab_pin.sym} 5420 1130 0 1 {name=l231 sig_type=std_logic lab=vx_gate}
+C {lab_pin.sym} 5420 1100 0 1 {name=l232 sig_type=std_logic lab=VCC}
+T {100 uA} 5550 1080 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1240 0 0 {name=MN_VX_DIODE
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 1210 0 1 {name=l233 sig_type=std_logic lab=vx_gate}
+C {lab_pin.sym} 5380 1240 0 0 {name=l234 sig_type=std_logic lab=vx_gate}
+C {lab_pin.sym} 5420 1270 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 1240 0 1 {name=l236 sig_type=std_logic lab=VSS}
+T {old master density for MN_VX} 5550 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1380 0 0 {name=MN_OFF_DIFFERENCE
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 1350 0 1 {name=l237 sig_type=std_logic lab=difference}
+C {lab_pin.sym} 5380 1380 0 0 {name=l238 sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 5420 1410 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 1380 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1520 0 0 {name=MN_OFF_VX
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 1490 0 1 {name=l241 sig_type=std_logic lab=vx_gate}
+C {lab_pin.sym} 5380 1520 0 0 {name=l242 sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 5420 1550 0 1 {name=l243 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 1520 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 1660 0 0 {name=MP_OFF_COLLECTOR
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 1630 0 1 {name=l245 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5380 1660 0 0 {name=l246 sig_type=std_logic lab=enable_on}
+C {lab_pin.sym} 5420 1690 0 1 {name=l247 sig_type=std_logic lab=collector}
+C {lab_pin.sym} 5420 1660 0 1 {name=l248 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/cap_cpara.sym} 5400 1800 0 0 {name=C_COLLECTOR_WIRE model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 5400 1770 0 1 {name=l249 sig_type=std_logic lab=collector}
+C {lab_pin.sym} 5400 1830 0 1 {name=l250 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5400 1940 0 0 {name=C_EMITTER_WIRE model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 5400 1910 0 1 {name=l251 sig_type=std_logic lab=replica_emitter}
+C {lab_pin.sym} 5400 1970 0 1 {name=l252 sig_type=std_logic lab=VSS}
