@@ -31,6 +31,7 @@ set num_threads=1
 let rtank = 3.45
 let amps = 0.012 + 0.004 * vector(10)
 let rport = vector(10)
+let xport = vector(10)
 let k = 0
 while k < 10
   let ia = amps[k]
@@ -41,6 +42,9 @@ while k < 10
   let ps = vp * sin(2 * pi * 10e9 * time)
   let area = integ(ps)
   let rport[k] = 2 * area[length(area) - 1] / 1e-9 / ia
+  let pc = vp * cos(2 * pi * 10e9 * time)
+  let quadrature = integ(pc)
+  let xport[k] = -2 * quadrature[length(quadrature) - 1] / 1e-9 / ia
   let k = k + 1
 end
 
@@ -57,7 +61,9 @@ while k < 9
   let k = k + 1
 end
 let r32 = rport[5]
+let x32 = xport[5]
 echo "r_port_32ma_ohm = $&r32"
+echo "x_port_32ma_ohm = $&x32"
 
 * no crossing in 12 to 48 mA: leave every amplitude figure out
 if found = 0

@@ -28,25 +28,39 @@ xrl   outp outn 0 rsil w=1e-6 l=13e-6
 xclp  outp 0 cparasitic c=20f
 xcln  outn 0 cparasitic c=20f
 
-* start near the final amplitude, off balance
-.ic v(xdut.x)=0.84 v(xdut.y)=-0.16
+* start from a base kick at the operating point: an .ic on X/Y would leave
+* the varactor's megohm nodes charged off their rest for microseconds
+.param base_one = 1.1
+.param base_two = 1.1
+.ic v(xdut.xcore.b1)={base_one} v(xdut.xcore.b2)={base_two}
 
-.save @l.xdut.xind.l1[i] v(outp) v(outn)
+.save @l.xdut.xind.l1[i] v(outp) v(outn) v(xdut.xcore.b1)
 
 .control
 set num_threads=1
 
-* static pushing: bands 00 and 11 at 1.14 V and 1.26 V
+* static pushing: bands 00 and 11 at 1.14 V and 1.26 V; reset rebuilds
+* the circuit, so the sources are set again after it
 foreach code 00 11
   foreach supply 1.14 1.26
+    let level = 0
+    if $code = 11
+      let level = $supply
+    end
     alter @vsup[pwl] = [ 0 $supply 20n $supply ]
     alter @ven[dc] = $supply
-    alter vb1 dc = 0
-    alter vb0 dc = 0
-    if $code = 11
-      alter vb1 dc = $supply
-      alter vb0 dc = $supply
-    end
+    alter vb1 dc = $&level
+    alter vb0 dc = $&level
+    op
+    let up = v(xdut.xcore.b1) + 0.15
+    let down = v(xdut.xcore.b1) - 0.15
+    alterparam base_one = $&up
+    alterparam base_two = $&down
+    reset
+    alter @vsup[pwl] = [ 0 $supply 20n $supply ]
+    alter @ven[dc] = $supply
+    alter vb1 dc = $&level
+    alter vb0 dc = $&level
     tran 2p 20n 0 2p
     let itank = @l.xdut.xind.l1[i]
     let vout = v(outp) - v(outn)
@@ -57,10 +71,13 @@ foreach code 00 11
 end
 
 * dynamic pushing: band 00, 10 mV supply step at 15 ns
-alter @vsup[pwl] = [ 0 1.2 15n 1.2 15.1n 1.21 30n 1.21 ]
-alter @ven[dc] = 1.2
-alter vb1 dc = 0
-alter vb0 dc = 0
+reset
+op
+let up = v(xdut.xcore.b1) + 0.15
+let down = v(xdut.xcore.b1) - 0.15
+alterparam base_one = $&up
+alterparam base_two = $&down
+reset
 tran 2p 30n 0 2p
 let itank = @l.xdut.xind.l1[i]
 let vout = v(outp) - v(outn)
