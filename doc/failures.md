@@ -10,20 +10,35 @@ schematic runs of the named bench; none comes from an extracted layout.
 had used a bench replica of the bias, whose master sat at a different drain voltage. Fix: tails of
 2000 µm at the bias master's 22.5 µA/µm, which gives 44.8 mA a side (core_ac, tt) and 130 mW (osc, tt).
 
-**Tank current spreads with the corners.** The describing-function amplitude is 18.2 mA at slow_cold,
-32.3 mA at typical and above 40 mA at fast_hot (core_vi). The clamp offset ΔV = I_B·R_tap − V_x carries
-both the tail current, which follows the tails' drain voltage (35.5, 44.8 and 56.5 mA a side in core_ac),
-and rsil's +3100 ppm/K, so ΔV runs from about 63 mV to 144 mV. Not fixed yet: the rows core_amplitude_corners
-and main_corners at slow_cold stand in the pending list with this analysis.
+**Tank current spreads with the corners.** With a diode-connected 2 mA master the tails carried 35.5,
+44.8 and 56.5 mA a side at slow_cold, tt and fast_hot (core_ac), because their drains sit at the follower
+emitters (0.24 to 0.47 V, following VCC) while the master's drain sat at its own V_GS, and a 0.13 µm tail
+has only about 30 ohm of output resistance (kit DC sweep at tt: 42.8 mA at 0.3 V, 46.1 mA at 0.4 V). The
+describing-function amplitude ran from 18.2 mA to above 40 mA (core_vi), and the whole circuit reached only
+7.5 mA at slow_cold (osc). Two trials did not help enough: 0.5 µm tails (6000 µm wide) still moved 6.3 mA
+over the supply range, and a 0.5 µm PMOS mirror moved 6.1 mA against 6.7 mA (core_ac, tt, 1.14 V and
+1.26 V). Fix: VTAIL from a replica-sensing loop, an npn13G2 follower on VB driving a replica master at the
+core's own emitter level, whose collector current is held against an IREF-derived reference. The tails
+now carry 43.8 to 45.0 mA at every corner and 44.2 to 44.3 mA over the supply range (core_ac).
 
-**Supply pushing about ten times over its row.** The push bench at typical gives 1086 MHz/V in band 00 and
-581 MHz/V in band 11. The tank current moves from 27 mA to 37 mA between 1.14 V and 1.26 V because the
-follower emitters, and so the tails' drains, follow VCC, and a 0.13 µm tail has only about 30 ohm of output resistance
-(kit DC sweep at tt: 42.8 mA at 0.3 V, 46.1 mA at 0.4 V). Two trials did not help enough: tails of
-0.5 µm (6000 µm wide) still moved 6.3 mA over the supply range, and a 0.5 µm PMOS mirror in the bias
-moved 6.1 mA against 6.7 mA (core_ac, tt, 1.14 V and 1.26 V), while VTAIL settled 0.15 ns past its row.
-Both trials were reverted. The remaining lever is a clamp referred to IREF-derived drops rather than
-to the tail current, or a tail held at a fixed drain voltage; the row stays pending.
+**VTAIL settles slowly with the replica loop.** VTAIL now settles in 10.0, 18.4 and 8.4 ns and VB in 12.9,
+21.5 and 10.9 ns at tt, slow_cold and fast_hot (bias_start), against 6 ns. The start-up kick is an NMOS
+follower from VCC whose gate ramps from a 10 µA source, it stalls below the slow_cold VTAIL of 0.67 V, and
+the loop pulls the rest with about 100 µA into 10 pF; VB follows because the core's base current loads it
+while the tail current moves, and IREF itself needs 2.5 ns to charge its mirror gates. Trials of a PMOS
+kick, a push-pull excess path and a VTAIL-sensing kick release reached 3.1 to 6.2 ns for VTAIL at tt but
+moved the tail current off its 42.5 to 47.5 mA window or the bias current over 4 mA, and none brought VB
+under 7.4 ns. Not fixed yet; the bias rows stand in the pending list, and at slow_cold the oscillation is
+full only about 31 ns after EN (osc), so `startup` misses there.
+
+**Supply pushing over its row.** The push bench first gave 1086 MHz/V in band 00 at tt. Three causes were
+found and fixed in turn. The tail current followed VCC (fixed by the replica loop above). The bank's off
+capacitance followed VCC (section 2). The bench itself started each point from an .ic on X and Y, which
+charged the varactor's megohm nodes through their 8 pF blocks by an amount set by the X/Y DC level, and
+that level follows VCC, so every point ran with a different varactor bias for microseconds; the bench
+now starts from a base kick at the point's own operating point. What is left is 157 MHz/V in band 00 and
+69 MHz/V in band 11 (push, tt). The core's own port reactance moves by 0.043 ohm between 1.14 V and 1.26 V
+(core_vi), about 57 MHz/V; the rest is not yet traced, and the row stays pending.
 
 ## 2. Band bank
 
@@ -74,6 +89,10 @@ pulled to VSS (0.05 µA, bias_start, tt).
 
 **No VVAR source follower at slow_cold.** An NMOS follower at 0.6 V needs about 1.19 V of gate for 0.5 mA at
 ss and −40 °C. Fix: a PMOS flipped-voltage-follower loop.
+
+**VVAR loop margin of 45 degrees.** The loop-gain bench gave 44.9 degrees at tt with 26 % overshoot on a
+load step, the second pole at the pass gate sitting near crossover. Fix: the 22 ohm damping resistor in
+series with the 20 pF doubled to 44 ohm, giving 60.0, 71.7 and 79.5 degrees (bias_loop).
 
 **VVAR slow and ringing.** The first pass device settled in 35 to 57 ns, and a larger one overshot to
 0.676 V once the bottom-plate estimate was added. Fix: a 120 µm pass device with a 0.38 V level shift and a
