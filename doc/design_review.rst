@@ -28,23 +28,24 @@ runs at the typical corner unless a corner is named.
        start
      - high
      - Re Z_port(f0) from an .ac bench of the core, at most −1.3 R_S,total; 16 followers a side
-     - row ``core_port_resistance`` (core_ac: −4.75 ohm at tt, −3.91 ohm at slow_cold, listed)
+     - row ``core_port_resistance`` (core_ac: −4.72 ohm at tt, −4.33 ohm at slow_cold, listed)
    * - R2
      - the limiter folds back early and I0 settles at 10 to 20 mA
      - high
      - describing function of the port V–I at f0 with a sinusoidal port current; the tap trims I0 to
        32 mA
-     - rows ``core_amplitude_typical``, ``core_limiter_conducts`` (core_vi: 32.3 mA, 15.9 mA diode peak)
+     - rows ``core_amplitude_typical``, ``core_limiter_conducts`` (core_vi: 31.2 mA, 16.3 mA diode peak)
    * - R3
      - VTAIL fed from 100 µA takes 35 to 84 ns to settle
      - high
-     - a 2 mA master branch beside the tails, with a start-up pull-up
-     - row ``bias_vtail_settle`` (bias_start: 4.2 ns)
+     - a replica-sensing loop with a start-up kick drives VTAIL; the first cut's 2 mA diode master settled
+       in 4.2 ns but let the tail current follow the corners
+     - row ``bias_vtail_settle`` (bias_start: 10.0 ns at tt, 18.4 ns at slow_cold, listed)
    * - R4
      - tail noise left out of F
      - medium
      - tail term beside eq. 21 in the model
-     - core_ac prints the tails' share of the port noise (27 %); the model is not built
+     - core_ac prints the tails' share of the port noise (27 % at tt); the model is not built
    * - R5
      - a noiseless symmetric netlist never starts, and the seed had no legal place
      - high
@@ -65,8 +66,9 @@ runs at the typical corner unless a corner is named.
    * - R8
      - I0 ∝ rsil: fast_hot nears cut-off and slow_cold swing falls
      - high
-     - I0 budget per corner, swing budget at tt
-     - rows ``core_amplitude_corners`` (listed: 18.2 mA at slow_cold), ``output_swing``, ``main_corners``
+     - I0 budget per corner, swing budget at tt; tail current held to 44 ± 1 mA by the replica loop
+     - rows ``core_tail_current``, ``core_amplitude_corners`` (28.9 to 31.2 mA), ``output_swing``,
+       ``main_corners`` (slow_cold listed: late start)
    * - R9
      - HBT sizes inconsistent; eq. 21's fifth term misprinted
      - medium
@@ -86,12 +88,12 @@ runs at the typical corner unless a corner is named.
      - varactor bias noise frequency-modulates the oscillator, outside the estimate
      - high
      - megohm rppd lines, segmented; the model adds the FM term
-     - row ``var_noise`` (1.30 nV/√Hz); the model's FM term is not built
+     - row ``var_noise`` (1.30 nV/√Hz at tt); the model's FM term is not built
    * - R13
      - tails out of headroom at slow_cold with V_x = 0.08 V
      - high
      - V_x of 0.02 to 0.045 V, anode at a tap
-     - rows ``core_trough_headroom`` (0.21 V at slow_cold), ``core_tail_trough`` (97 %), ``bias_vx``
+     - rows ``core_trough_headroom`` (0.19 V at slow_cold), ``core_tail_trough`` (95 %), ``bias_vx``
    * - R14
      - no length of rppd reaches 2 nV/√Hz at a 3 pF node
      - high
@@ -114,7 +116,7 @@ runs at the typical corner unless a corner is named.
      - followers near saturation at fast_hot
      - medium
      - V_CE,min and V_BC,max printed by core_vi beside I0
-     - core_vi at fast_hot: I0 above 40 mA, listed
+     - core_vi at fast_hot prints V_CE,min and V_BC,max beside I0 (30.6 mA)
    * - R18
      - each phase-noise lever breaks another row
      - medium
@@ -146,4 +148,4 @@ as R12 and R13 before the circuits were built.
      - with V_x = 0.08 V the tails leave saturation at the trough at slow_cold
      - high
      - V_x = 0.033 V at tt (24.7 mV at slow_cold), core run at slow_cold
-     - rows ``core_trough_headroom``, ``core_tail_trough`` at slow_cold (core_vi: 0.21 V, 97 %)
+     - rows ``core_trough_headroom``, ``core_tail_trough`` at slow_cold (core_vi: 0.19 V, 95 %)

@@ -108,7 +108,7 @@ C {lab_pin.sym} 220 -80 0 1 {name=l73 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 180 -50 0 0 {name=l74 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 220 -20 0 1 {name=l75 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 220 -50 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {load R_L/2 = 4.7 ohm, tap 2.5 ohm from VCC} 900 -700 0 0 0.3 0.3 {}
+T {load R_L/2 = 4.7 ohm, limiter tap 3.0 ohm below VCC} 900 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 950 -550 0 0 {name=RT1 w=50e-6 l=20.14e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 -580 0 0 {name=l77 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 950 -520 0 0 {name=l78 sig_type=std_logic lab=T1}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 2620 -80 0 1 {name=l167 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2580 -50 0 0 {name=l168 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2620 -20 0 1 {name=l169 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 2620 -50 0 1 {name=l170 sig_type=std_logic lab=VSS}
-T {load R_L/2 = 4.7 ohm, tap 2.5 ohm from VCC} 3300 -700 0 0 0.3 0.3 {}
+T {load R_L/2 = 4.7 ohm, limiter tap 3.0 ohm below VCC} 3300 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 3350 -550 0 0 {name=RT2 w=50e-6 l=20.14e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3350 -580 0 0 {name=l171 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 3350 -520 0 0 {name=l172 sig_type=std_logic lab=T2}
