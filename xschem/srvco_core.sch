@@ -92,7 +92,7 @@ C {lab_pin.sym} 720 -380 0 1 {name=l61 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 680 -350 0 0 {name=l62 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 720 -320 0 1 {name=l63 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 720 -350 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {limiter: 4 x Nx=10, a quarter of the follower area, anode at the load tap} 0 -180 0 0 0.3 0.3 {}
+T {limiter: 3 x Nx=10, under a fifth of the follower area, anode at the load tap} 0 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -50 0 0 {name=D1_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -80 0 1 {name=l65 sig_type=std_logic lab=T1}
 C {lab_pin.sym} -20 -50 0 0 {name=l66 sig_type=std_logic lab=T1}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 3120 -380 0 1 {name=l155 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 3080 -350 0 0 {name=l156 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 3120 -320 0 1 {name=l157 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 3120 -350 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {limiter: 4 x Nx=10, a quarter of the follower area, anode at the load tap} 2400 -180 0 0 0.3 0.3 {}
+T {limiter: 3 x Nx=10, under a fifth of the follower area, anode at the load tap} 2400 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 2400 -50 0 0 {name=D2_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 2420 -80 0 1 {name=l159 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2380 -50 0 0 {name=l160 sig_type=std_logic lab=T2}
