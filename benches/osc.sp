@@ -33,6 +33,7 @@ iseed 0 outp dc 0 trrandom(2 1p 0 9.1u 0)
 
 .save i(vsup) v(vsup) v(outp) v(outn) v(xdut.e1) v(xdut.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 + v(xdut.xcore.t1) v(xdut.xcore.t2) v(vcc) @l.xdut.xind.l1[i]
++ @q.xdut.xcore.xd1_1.qnpn13g2[ic] @q.xdut.xcore.xd1_1.qnpn13g2[ib]
 
 .control
 set num_threads=1
@@ -65,5 +66,11 @@ if vce > vce_max
   let vce_max = vce
 end
 echo "vce_max_v = $&vce_max"
+
+* limiter current over the judged window, one side: 3 diodes alike
+let idiode = 3 * (@q.xdut.xcore.xd1_1.qnpn13g2[ic] + @q.xdut.xcore.xd1_1.qnpn13g2[ib])
+let late = idiode * (time ge 30n)
+let limiter_peak_ma = 1e3 * vecmax(late)
+echo "limiter_peak_ma = $&limiter_peak_ma"
 .endc
 .end

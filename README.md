@@ -56,6 +56,7 @@ figure at tt (bias_start and core_ac rerun). Nothing here comes from the model, 
 | tank-current amplitude (mA) | 30.7 | refused | 29.6 | at least 20, open at slow_cold |
 | output swing (mVpp differential) | 526 | refused | 520 | at least 300, open at slow_cold |
 | enable to 90 % of final amplitude (ns) | 17.9 | refused | 16.1 | at most 20, open at slow_cold |
+| limiter-diode peak current, one side, last 10 ns (mA) | 12.7 | | | printed |
 | peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | 1.05 | 0.91 | at most 1.5, met |
 | DC power (mW) | 128.9 | | | at most 140 at tt, met |
 | lowest frequency at the tune ends (GHz) | 9.09 | 8.87 | 9.34 | at most 9.6, met |
