@@ -743,7 +743,3 @@ C {lab_pin.sym} 5400 1830 0 1 {name=l250 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5400 1940 0 0 {name=C_EMITTER_WIRE model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 5400 1910 0 1 {name=l251 sig_type=std_logic lab=replica_emitter}
 C {lab_pin.sym} 5400 1970 0 1 {name=l252 sig_type=std_logic lab=VSS}
-T {replica emitter MIM: without it the 20 fF node stalled the time step in some mismatch samples} 5560 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 1940 0 0 {name=C_EMITTER model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5600 1910 0 1 {name=l901 sig_type=std_logic lab=replica_emitter}
-C {lab_pin.sym} 5600 1970 0 1 {name=l902 sig_type=std_logic lab=VSS}

@@ -47,8 +47,7 @@ The macro's pins are listed below.
 
 The table below gives the figures of the whole circuit from the sign-off run of the schematic netlists
 (`signoff run signoff/srvco.toml` at commit "Tune and push start from a base kick", every block as
-transistors, no extracted layout). The replica-emitter MIM added after that run moved no bias or core
-figure at tt (bias_start and core_ac rerun). Nothing here comes from the model, which is not built yet.
+transistors, no extracted layout). Nothing here comes from the model, which is not built yet.
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
@@ -71,9 +70,9 @@ only about 31 ns after EN, at about 30 mA. The dynamic pushing is the varactor's
 supply step through the X/Y common mode; a supply noise of 1 µV/√Hz at 1 MHz already gives about
 1.2 kHz/√Hz of frequency noise by this path. Phase noise, interior coverage and the model's agreement wait
 for the model. The coverage and swing rows bind on the extracted layout, which is not drawn yet; the
-schematic figures above stand in until then. The 10 fixed-seed mismatch samples at tt are judged in CI;
-three of them stalled on the time step in that run, which the replica-emitter MIM cured (those three
-rerun alone: 27.5 to 34.6 mA, 472 to 593 mVpp).
+schematic figures above stand in until then. Of the 10 fixed-seed mismatch samples at tt, seven finish (27.5 to 33.8 mA,
+469 to 581 mVpp) and three stop on a time-step stall in the bias's replica transistor; the two mismatch
+rows are open. The limiter figure comes from `make` (osc at tt) after that run.
 
 ## 4. Block benches
 
