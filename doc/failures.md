@@ -87,7 +87,8 @@ VVAR, and C(V) was not monotonic. Fix: the bench starts with PRE low.
 5 and 6) the osc transient stops with "timestep too small" in Q_REPLICA between 25 ns and 40 ns, while the
 oscillation is steady (tank current and supply power flat in the saved trace). A 97 fF MIM on the replica
 emitter let those three finish when rerun alone (27.5 to 34.6 mA), but in a whole run with it samples 3, 5,
-7 and 8 stalled instead, so it was taken out. Not fixed; the two mismatch rows stand in the pending list
+7 and 8 stalled instead, so it was taken out. Turning off the replica's self-heating (selft=0) let samples 1
+and 6 finish but not sample 5, and it was not kept. Not fixed; the two mismatch rows stand in the pending list
 with the seven samples that finish (27.5 to 33.8 mA, 469 to 581 mVpp).
 
 **605 µA drawn while disabled.** With EN low the VVAR sense PMOS conducted from its drive node into VVAR and
