@@ -11,8 +11,9 @@ srvco design review table
 
 The plan was reviewed before any circuit existed, and each finding below was folded into it. The table
 gives the failing case, its severity, the fix or the reason for none, and the test or run that guards it
-today. A guard marked "not built" names the part of the work that brings it. Figures are from schematic
-runs at the typical corner unless a corner is named.
+today. A guard marked "not built" names the part of the work that brings it. Figures come from the
+schematic netlists in the sign-off run at commit "Tune and push start from a base kick", at the typical
+corner unless a corner is named; none comes from the model or an extracted layout.
 
 .. list-table::
    :header-rows: 1

@@ -11,8 +11,8 @@ import argparse
 import pathlib
 import sys
 
-from srvco.measure import (MeasureError, SETTLE_WINDOW_S, frequency, read_wrdata,
-                           settled_amplitude)
+from srvco.measure import (MeasureError, SETTLE_WINDOW_S, frequency, print_figures,
+                           read_wrdata, settled_amplitude)
 
 CODES = ("00", "01", "10", "11")
 STEP_AT_S = 15e-9
@@ -92,8 +92,7 @@ def main(argv=None):
     except (MeasureError, OSError) as error:
         print(f"bands: refused: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

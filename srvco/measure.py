@@ -169,6 +169,11 @@ def t90(time, current, start):
 # ----------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------
+def print_figures(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file: tank current, OUTP - OUTN, supply power")
@@ -189,8 +194,7 @@ def main(argv=None):
     except (MeasureError, OSError) as error:
         print(f"measure: refused: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{args.prefix}{name} = {value:.6g}")
+    print_figures(figures, args.prefix)
     return 0
 
 
