@@ -2,6 +2,7 @@ srvco_bias start-up bench
 * ----------------------------------------------------------------------
 * bias_start.sp  bias settling and precharge delay after enable
 * ----------------------------------------------------------------------
+.include $ROOT/spice/srvco_choke.spice
 
 .param ten   = 1n
 .param tkick = 2n
@@ -22,7 +23,9 @@ xbias  vcc 0 iref en vb vtail vvar pre srvco_bias
 * The core has its own supply, so its collector current is read apart
 * from the bias cell's. The port is left open: 3 ohm across it oscillates.
 vcore  vcc_core      0  {vdd}
-xcore  vcc_core 0 vb vtail e1 e2 srvco_core
+xcore  vcc_core 0 vb vtail e1 e2 d1 d2 srvco_core
+xch1   d1 e1 srvco_choke
+xch2   d2 e2 srvco_choke
 vsinks buffer_drain  0  {vsink}
 xsink1 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
 xsink2 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32

@@ -2,6 +2,7 @@ core_ac  port impedance and noise of srvco_core
 * ----------------------------------------------------------------------
 * core_ac.sp  core port impedance and noise at f0
 * ----------------------------------------------------------------------
+.include $ROOT/spice/srvco_choke.spice
 
 * supply and the macro's own bias
 vcc   vcc  0 {vdd}
@@ -13,7 +14,9 @@ ren   ensrc en 1k
 xbias vccb 0 iref en vb vtail vvar pre srvco_bias
 
 * core, driven at its port by a current
-xcore vcc 0 vb vtail e1 e2 srvco_core
+xcore vcc 0 vb vtail e1 e2 d1 d2 srvco_core
+xch1  d1 e1 srvco_choke
+xch2  d2 e2 srvco_choke
 iport e2 e1 dc 0 ac 1
 
 .control

@@ -2,6 +2,7 @@ core_vi  large-signal port V-I of srvco_core at f0
 * ----------------------------------------------------------------------
 * core_vi.sp  describing function of the core port at f0
 * ----------------------------------------------------------------------
+.include $ROOT/spice/srvco_choke.spice
 .param i0 = 32m
 
 * supply and the macro's own bias
@@ -14,7 +15,9 @@ ren   ensrc en 1k
 xbias vccb 0 iref en vb vtail vvar pre srvco_bias
 
 * core, driven by a sinusoidal port current at f0
-xcore vcc 0 vb vtail e1 e2 srvco_core
+xcore vcc 0 vb vtail e1 e2 d1 d2 srvco_core
+xch1  d1 e1 srvco_choke
+xch2  d2 e2 srvco_choke
 iport e2 e1 dc 0 sin(0 {i0} 10g)
 
 * tail replica for its current against V_DS
@@ -81,7 +84,7 @@ let vce1 = v(xcore.c1) - v(e1)
 let vce2 = v(xcore.c2) - v(e2)
 let vbc1 = v(xcore.b1) - v(xcore.c1)
 let vbc2 = v(xcore.b2) - v(xcore.c2)
-let idiode = 4 * (@q.xcore.xd2_1.qnpn13g2[ic] + @q.xcore.xd2_1.qnpn13g2[ib])
+let idiode = 3 * (@q.xcore.xd2_1.qnpn13g2[ic] + @q.xcore.xd2_1.qnpn13g2[ib])
 let vce_min = vecmin(vce1)
 if vecmin(vce2) < vce_min
   let vce_min = vecmin(vce2)

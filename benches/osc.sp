@@ -3,6 +3,7 @@ osc  whole srvco from enable, started from noise
 * osc.sp  whole macro from enable, started from noise
 * ----------------------------------------------------------------------
 .include $ROOT/spice/srvco_ind.spice
+.include $ROOT/spice/srvco_choke.spice
 .include $ROOT/spice/srvco.spice
 
 * supply

@@ -3,6 +3,7 @@ push  supply pushing, lowest and highest bands
 * push.sp  supply pushing at mid tune
 * ----------------------------------------------------------------------
 .include $ROOT/spice/srvco_ind.spice
+.include $ROOT/spice/srvco_choke.spice
 .include $ROOT/spice/srvco.spice
 
 * supply, set per point; a 10 mV step for the dynamic figure

@@ -3,6 +3,7 @@ tune  four bands at both tune ends
 * tune.sp  band coverage at the tune ends
 * ----------------------------------------------------------------------
 .include $ROOT/spice/srvco_ind.spice
+.include $ROOT/spice/srvco_choke.spice
 .include $ROOT/spice/srvco.spice
 
 * supply

@@ -5,7 +5,11 @@
 
 * bias and core
 xbias VCC VSS IREF EN VB VTAIL VVAR PRE srvco_bias
-xcore VCC VSS VB VTAIL E1 E2 srvco_core
+xcore VCC VSS VB VTAIL E1 E2 D1 D2 srvco_core
+
+* tail chokes: lumped like the tank inductor, off the core
+xch1  D1 E1 srvco_choke
+xch2  D2 E2 srvco_choke
 
 * tank: lumped inductor off the core, bank and varactor across X-Y
 xind  E1 X E2 Y srvco_ind

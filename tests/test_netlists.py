@@ -8,7 +8,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["srvco_core", "srvco_bias", "srvco_bank", "srvco_var", "srvco_buf"]
 NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS] + [
-    ROOT / "spice" / "srvco.spice", ROOT / "spice" / "srvco_ind.spice"]
+    ROOT / "spice" / "srvco.spice", ROOT / "spice" / "srvco_ind.spice",
+    ROOT / "spice" / "srvco_choke.spice"]
 
 # independent and controlled sources, behavioural sources, switches, XSPICE
 SOURCE_PREFIXES = ("v", "i", "b", "e", "f", "g", "h", "s", "w", "a")

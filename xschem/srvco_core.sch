@@ -10,6 +10,8 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=VB}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=VTAIL}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=E1}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=E2}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=D1}
+C {iopin.sym} -400 -120 0 0 {name=p8 lab=D2}
 T {side 1} 0 -700 0 0 0.5 0.5 {}
 T {followers: 16 x Nx=10 repeated, 2.8 mA each, R_B about 0.5 ohm} 0 -650 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -500 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=10}
@@ -125,7 +127,7 @@ C {lab_pin.sym} 1150 -580 0 0 {name=l83 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 1150 -520 0 0 {name=l84 sig_type=std_logic lab=B1}
 T {tail 45 mA, 10 um fingers, 22.5 uA/um like the bias master} 1100 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -250 0 0 {name=MT1 l=0.13u w=2000u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 -280 0 1 {name=l85 sig_type=std_logic lab=E1}
+C {lab_pin.sym} 1170 -280 0 1 {name=l85 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1130 -250 0 0 {name=l86 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 1170 -220 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1170 -250 0 1 {name=l88 sig_type=std_logic lab=VSS}
@@ -254,7 +256,7 @@ C {lab_pin.sym} 3550 -580 0 0 {name=l177 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 3550 -520 0 0 {name=l178 sig_type=std_logic lab=B2}
 T {tail 45 mA, 10 um fingers, 22.5 uA/um like the bias master} 3500 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3550 -250 0 0 {name=MT2 l=0.13u w=2000u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3570 -280 0 1 {name=l179 sig_type=std_logic lab=E2}
+C {lab_pin.sym} 3570 -280 0 1 {name=l179 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 3530 -250 0 0 {name=l180 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 3570 -220 0 1 {name=l181 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3570 -250 0 1 {name=l182 sig_type=std_logic lab=VSS}
@@ -268,3 +270,29 @@ C {lab_pin.sym} 3850 -520 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3950 -550 0 0 {name=CPE2 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 3950 -580 0 0 {name=l187 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 3950 -520 0 0 {name=l188 sig_type=std_logic lab=VSS}
+T {tail filter: 10 pF at the drain, damped by 3 ohm against the choke loop} 1100 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1150 -50 0 0 {name=CT1 model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1150 -80 0 0 {name=lf1a sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1150 -20 0 0 {name=lf1b sig_type=std_logic lab=F1}
+C {sg13g2_pr/rsil.sym} 1250 -50 0 0 {name=RD1 w=20e-6 l=8.06e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1250 -80 0 0 {name=lf1c sig_type=std_logic lab=F1}
+C {lab_pin.sym} 1250 -20 0 0 {name=lf1d sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1350 -50 0 0 {name=CPD1 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 1350 -80 0 0 {name=lf1e sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1350 -20 0 0 {name=lf1f sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1450 -50 0 0 {name=CPF1 model=cparasitic C=150f spiceprefix=X}
+C {lab_pin.sym} 1450 -80 0 0 {name=lf1g sig_type=std_logic lab=F1}
+C {lab_pin.sym} 1450 -20 0 0 {name=lf1h sig_type=std_logic lab=VSS}
+T {tail filter: 10 pF at the drain, damped by 3 ohm against the choke loop} 3500 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 3550 -50 0 0 {name=CT2 model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3550 -80 0 0 {name=lf2a sig_type=std_logic lab=D2}
+C {lab_pin.sym} 3550 -20 0 0 {name=lf2b sig_type=std_logic lab=F2}
+C {sg13g2_pr/rsil.sym} 3650 -50 0 0 {name=RD2 w=20e-6 l=8.06e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3650 -80 0 0 {name=lf2c sig_type=std_logic lab=F2}
+C {lab_pin.sym} 3650 -20 0 0 {name=lf2d sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3750 -50 0 0 {name=CPD2 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 3750 -80 0 0 {name=lf2e sig_type=std_logic lab=D2}
+C {lab_pin.sym} 3750 -20 0 0 {name=lf2f sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3850 -50 0 0 {name=CPF2 model=cparasitic C=150f spiceprefix=X}
+C {lab_pin.sym} 3850 -80 0 0 {name=lf2g sig_type=std_logic lab=F2}
+C {lab_pin.sym} 3850 -20 0 0 {name=lf2h sig_type=std_logic lab=VSS}
