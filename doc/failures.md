@@ -40,6 +40,27 @@ now starts from a base kick at the point's own operating point. What is left is 
 69 MHz/V in band 11 (push, tt). The core's own port reactance moves by 0.043 ohm between 1.14 V and 1.26 V
 (core_vi), about 57 MHz/V; the rest is not yet traced, and the row stays pending.
 
+**The tail filter took Re Z under its row.** With a 0.5 nH choke from each tail's drain to its emitter and
+10 pF with 3 ohm at the drain, the port noise fell from 0.541 to 0.393 nV/√Hz at tt, and the tails' share from
+27 % to 0.4 %, but Re Z fell from −4.72 to −3.59, −3.34 and −3.63 ohm at tt, slow_cold and fast_hot
+(core_ac), because the tails' drain capacitance no longer sits on the port. The old core then cancelled the
+tank's loss only at 16.6 mA (core_vi, tt) and not at all at slow_cold. A C_C of 3.6 pF alone gave −4.00 and
+−3.71 ohm (scratch core_ac runs of the same netlist). Fix: 12 followers a side instead of 16 (less collector
+capacitance), R_L/2 raised from 4.7 to 5.2 ohm and C_C from 2.5 to 7.3 pF, which give −5.19, −4.75 and
+−5.39 ohm (core_ac) at a port noise of 0.445, 0.390 and 0.503 nV/√Hz. The larger gain raised I0, so the
+limiter tap came down from 3.0 to 2.6 ohm.
+
+**Without its damping resistor the tail filter oscillates.** With the 3 ohm rsil replaced by a 200 µm wide, 1 µm long piece (in
+a scratch copy of the core_modes deck) the core with its chokes and no tank rang at 0.95 of its kicked
+amplitude after 35 ns (core_modes, tt); with 3 ohm the ratio is under 1e-6 at every corner.
+
+**The larger core reactance moved every band down.** The new core's port reactance at 10 GHz rose from 1.73 to
+3.79 ohm (core_ac, tt), which moved band 00 at VTUNE 0 from 10.905 to 10.625 GHz at tt and from 10.64 to
+10.395 GHz at slow_cold (small-signal peak of the whole macro's X–Y impedance, scratch .ac runs), so the
+slow_cold top end would have fallen under 10.4 GHz. Fix: the buffer's capacitive tap taken from 9.66 and
+13.4 µm squares to 6.1 and 8.5 µm, which moved band 00 back to 11.03 GHz at tt and 10.805 GHz at slow_cold
+in the same .ac runs.
+
 ## 2. Band bank
 
 **No room for a fixed tank capacitor.** The bank's switches add about 270 fF when off, so with the planned
