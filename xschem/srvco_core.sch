@@ -13,7 +13,7 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=E2}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=D1}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=D2}
 T {side 1} 0 -700 0 0 0.5 0.5 {}
-T {followers: 12 x Nx=10 repeated, 3.7 mA each; fewer devices, less collector C, for Re Z with the tail filter} 0 -650 0 0 0.3 0.3 {}
+T {followers: 13 x Nx=10 repeated, 3.4 mA each; fewer devices, less collector C, for Re Z with the tail filter} 0 -650 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -500 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=C1}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=B1}
@@ -74,6 +74,11 @@ C {lab_pin.sym} 320 -380 0 1 {name=l45 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 280 -350 0 0 {name=l46 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 320 -320 0 1 {name=l47 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 320 -350 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 400 -350 0 0 {name=Q1_13 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 420 -380 0 1 {name=l2001 sig_type=std_logic lab=C1}
+C {lab_pin.sym} 380 -350 0 0 {name=l2002 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 420 -320 0 1 {name=l2003 sig_type=std_logic lab=E1}
+C {lab_pin.sym} 420 -350 0 1 {name=l2004 sig_type=std_logic lab=VSS}
 T {limiter: 3 x Nx=10, a quarter of the follower area, anode at the load tap} 0 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -50 0 0 {name=D1_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -80 0 1 {name=l65 sig_type=std_logic lab=T1}
@@ -90,19 +95,19 @@ C {lab_pin.sym} 220 -80 0 1 {name=l73 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 180 -50 0 0 {name=l74 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 220 -20 0 1 {name=l75 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 220 -50 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {load R_L/2 = 5.2 ohm; limiter tap 2.6 ohm below VCC puts I0 at 36-37 mA} 900 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 950 -550 0 0 {name=RT1 w=50e-6 l=17.29e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {load R_L/2 = 5.3 ohm; limiter tap 2.9 ohm below VCC puts I0 near 37.5 mA} 900 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 950 -550 0 0 {name=RT1 w=50e-6 l=19.43e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 -580 0 0 {name=l77 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 950 -520 0 0 {name=l78 sig_type=std_logic lab=T1}
-C {sg13g2_pr/rsil.sym} 950 -400 0 0 {name=RC1 w=50e-6 l=17.29e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 950 -400 0 0 {name=RC1 w=50e-6 l=15.86e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 -430 0 0 {name=l79 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 950 -370 0 0 {name=l80 sig_type=std_logic lab=C1}
 T {base feed 50 ohm from VB} 900 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 950 -250 0 0 {name=RB1 w=2e-6 l=13e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 -280 0 0 {name=l81 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 950 -220 0 0 {name=l82 sig_type=std_logic lab=B1}
-T {C_C 7.3 pF for Re Z at slow_cold, bottom plate on the base} 1100 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1150 -550 0 0 {name=CC1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+T {C_C 8.4 pF for Re Z at slow_cold, bottom plate on the base} 1100 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1150 -550 0 0 {name=CC1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -580 0 0 {name=l83 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 1150 -520 0 0 {name=l84 sig_type=std_logic lab=B1}
 T {tail 45 mA, 10 um fingers, 22.5 uA/um like the bias master} 1100 -330 0 0 0.3 0.3 {}
@@ -112,7 +117,7 @@ C {lab_pin.sym} 1130 -250 0 0 {name=l86 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 1170 -220 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1170 -250 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {estimated wire and bottom-plate loads} 1300 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 -550 0 0 {name=CPB1 model=cparasitic C=150f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1350 -550 0 0 {name=CPB1 model=cparasitic C=160f spiceprefix=X}
 C {lab_pin.sym} 1350 -580 0 0 {name=l89 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 1350 -520 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1450 -550 0 0 {name=CPC1 model=cparasitic C=30f spiceprefix=X}
@@ -122,7 +127,7 @@ C {sg13g2_pr/cap_cpara.sym} 1550 -550 0 0 {name=CPE1 model=cparasitic C=40f spic
 C {lab_pin.sym} 1550 -580 0 0 {name=l93 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 1550 -520 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {side 2} 2400 -700 0 0 0.5 0.5 {}
-T {followers: 12 x Nx=10 repeated, 3.7 mA each; fewer devices, less collector C, for Re Z with the tail filter} 2400 -650 0 0 0.3 0.3 {}
+T {followers: 13 x Nx=10 repeated, 3.4 mA each; fewer devices, less collector C, for Re Z with the tail filter} 2400 -650 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 2400 -500 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 2420 -530 0 1 {name=l95 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 2380 -500 0 0 {name=l96 sig_type=std_logic lab=B2}
@@ -183,6 +188,11 @@ C {lab_pin.sym} 2720 -380 0 1 {name=l139 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 2680 -350 0 0 {name=l140 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 2720 -320 0 1 {name=l141 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 2720 -350 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2800 -350 0 0 {name=Q2_13 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 2820 -380 0 1 {name=l2011 sig_type=std_logic lab=C2}
+C {lab_pin.sym} 2780 -350 0 0 {name=l2012 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 2820 -320 0 1 {name=l2013 sig_type=std_logic lab=E2}
+C {lab_pin.sym} 2820 -350 0 1 {name=l2014 sig_type=std_logic lab=VSS}
 T {limiter: 3 x Nx=10, a quarter of the follower area, anode at the load tap} 2400 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 2400 -50 0 0 {name=D2_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 2420 -80 0 1 {name=l159 sig_type=std_logic lab=T2}
@@ -199,19 +209,19 @@ C {lab_pin.sym} 2620 -80 0 1 {name=l167 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2580 -50 0 0 {name=l168 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2620 -20 0 1 {name=l169 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 2620 -50 0 1 {name=l170 sig_type=std_logic lab=VSS}
-T {load R_L/2 = 5.2 ohm; limiter tap 2.6 ohm below VCC puts I0 at 36-37 mA} 3300 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 3350 -550 0 0 {name=RT2 w=50e-6 l=17.29e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {load R_L/2 = 5.3 ohm; limiter tap 2.9 ohm below VCC puts I0 near 37.5 mA} 3300 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 3350 -550 0 0 {name=RT2 w=50e-6 l=19.43e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3350 -580 0 0 {name=l171 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 3350 -520 0 0 {name=l172 sig_type=std_logic lab=T2}
-C {sg13g2_pr/rsil.sym} 3350 -400 0 0 {name=RC2 w=50e-6 l=17.29e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3350 -400 0 0 {name=RC2 w=50e-6 l=15.86e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3350 -430 0 0 {name=l173 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 3350 -370 0 0 {name=l174 sig_type=std_logic lab=C2}
 T {base feed 50 ohm from VB} 3300 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 3350 -250 0 0 {name=RB2 w=2e-6 l=13e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3350 -280 0 0 {name=l175 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 3350 -220 0 0 {name=l176 sig_type=std_logic lab=B2}
-T {C_C 7.3 pF for Re Z at slow_cold, bottom plate on the base} 3500 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 3550 -550 0 0 {name=CC2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+T {C_C 8.4 pF for Re Z at slow_cold, bottom plate on the base} 3500 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 3550 -550 0 0 {name=CC2 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3550 -580 0 0 {name=l177 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 3550 -520 0 0 {name=l178 sig_type=std_logic lab=B2}
 T {tail 45 mA, 10 um fingers, 22.5 uA/um like the bias master} 3500 -330 0 0 0.3 0.3 {}
@@ -221,7 +231,7 @@ C {lab_pin.sym} 3530 -250 0 0 {name=l180 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 3570 -220 0 1 {name=l181 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3570 -250 0 1 {name=l182 sig_type=std_logic lab=VSS}
 T {estimated wire and bottom-plate loads} 3700 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 3750 -550 0 0 {name=CPB2 model=cparasitic C=150f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3750 -550 0 0 {name=CPB2 model=cparasitic C=160f spiceprefix=X}
 C {lab_pin.sym} 3750 -580 0 0 {name=l183 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 3750 -520 0 0 {name=l184 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3850 -550 0 0 {name=CPC2 model=cparasitic C=30f spiceprefix=X}
@@ -240,7 +250,7 @@ C {lab_pin.sym} 1250 -20 0 0 {name=lf1d sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1350 -50 0 0 {name=CPD1 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 1350 -80 0 0 {name=lf1e sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1350 -20 0 0 {name=lf1f sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1450 -50 0 0 {name=CPF1 model=cparasitic C=150f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1450 -50 0 0 {name=CPF1 model=cparasitic C=160f spiceprefix=X}
 C {lab_pin.sym} 1450 -80 0 0 {name=lf1g sig_type=std_logic lab=F1}
 C {lab_pin.sym} 1450 -20 0 0 {name=lf1h sig_type=std_logic lab=VSS}
 T {tail filter: 10 pF at the drain, damped by 3 ohm against the choke loop} 3500 -150 0 0 0.3 0.3 {}
@@ -253,6 +263,6 @@ C {lab_pin.sym} 3650 -20 0 0 {name=lf2d sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3750 -50 0 0 {name=CPD2 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 3750 -80 0 0 {name=lf2e sig_type=std_logic lab=D2}
 C {lab_pin.sym} 3750 -20 0 0 {name=lf2f sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3850 -50 0 0 {name=CPF2 model=cparasitic C=150f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3850 -50 0 0 {name=CPF2 model=cparasitic C=160f spiceprefix=X}
 C {lab_pin.sym} 3850 -80 0 0 {name=lf2g sig_type=std_logic lab=F2}
 C {lab_pin.sym} 3850 -20 0 0 {name=lf2h sig_type=std_logic lab=VSS}

@@ -11,24 +11,27 @@ of four bands, an sg13_lv MOS varactor tunes within the band, and an npn13G2 fol
 
 ```
  IREF,EN --> srvco_bias --VB,VTAIL--> srvco_core --E1,E2--> srvco_ind --X,Y--+--> srvco_buf --> OUTP, OUTN
-                 |   \                                                      |        ^
-                 |    +--VTAIL------------------------------------------------------+
+                 |   \                  |      ^                             |        ^
+                 |    \               D1,D2    |                             |        |
+                 |     \                +--> srvco_choke (x2)                |        |
+                 |      +--VTAIL------------------------------------------------------+
                  +--VVAR, PRE---------------------------------------> srvco_var (VTUNE)
                  +--VVAR--------------------------------------------> srvco_bank (B1, B0)
 ```
 
 Each leaf cell is an xschem schematic under `xschem/`, netlisted into `build/netlist/` by the Makefile. The
-top level `spice/srvco.spice` joins them with the lumped inductor `spice/srvco_ind.spice` and estimated wire
-loads.
+top level `spice/srvco.spice` joins them with the lumped inductor `spice/srvco_ind.spice`, the two tail
+chokes `spice/srvco_choke.spice` and estimated wire loads.
 
 | cell | content |
 |---|---|
-| srvco_core | two followers of 16 × npn13G2 (Nx = 10), 4.7 ohm rsil loads tapped 3.0 ohm below VCC, 2.5 pF cross-coupling, 3 limiter diodes a side, 2000 µm NMOS tails |
+| srvco_core | two followers of 12 × npn13G2 (Nx = 10), 5.2 ohm rsil loads tapped 2.6 ohm below VCC, 7.3 pF cross-coupling, 3 limiter diodes a side, 2000 µm NMOS tails whose drains (D1, D2) carry a 10 pF MIM with 3 ohm of damping to VSS |
 | srvco_bias | IREF mirror with enable; VTAIL from a replica-sensing loop (an npn13G2 follower on VB feeding a replica master at the core's emitter level); VB = VCC − V_x; VVAR follower loop; PRE delay |
 | srvco_bank | binary bank of 120 fF cap_cmim units (2 and 4 a side) with sg13_lv switches, inverter-pair drivers and off plates held at VVAR |
 | srvco_var | per side a cap_rfcmim block and two sg13_lv PMOS varactors in series, biased from VSS to VTUNE through segmented rppd |
 | srvco_buf | per side 2 × npn13G2 followers fed through a capacitive tap, 320 µm NMOS sinks on VTAIL |
 | srvco_ind | 2 × (0.25 nH + 1.5708 ohm), the specification's lumped inductor, outside the drawn core |
+| srvco_choke | one a side from D1, D2 to E1, E2: 0.5 nH, 0.3 ohm DC, 314 ohm in parallel (Q = 10 at 10 GHz), an external part like the tank inductor |
 
 ## 2. Pins
 
