@@ -150,3 +150,65 @@ as R12 and R13 before the circuits were built.
      - high
      - V_x = 0.033 V at tt (24.7 mV at slow_cold), core run at slow_cold
      - rows ``core_trough_headroom``, ``core_tail_trough`` at slow_cold (core_vi: 0.19 V, 95 %)
+
+3. Findings on the landed first cut
+===================================
+
+Two later rounds worked cases through the landed first cut and the revised plan. The table below covers the
+findings on the core and its bias. The tuning-network findings (R20 to R23, R25, R29, R30) come with the
+tuning network and are not listed here. Figures are from the schematic netlists (core_ac, core_vi,
+core_noise, core_modes and bias_start at tt, slow_cold and fast_hot, sign-off run on a clean clone at
+commit "Core: 13 followers ..."); none comes from the model or an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guarded by
+   * - R19
+     - the VTAIL kick stalls at slow_cold and its release waits for the replica loop; the tank is full
+       only about 31 ns after EN
+     - high
+     - not fixed: a one-shot preset from a master matched in V_DS met 6 ns for VTAIL on bias_start but
+       its EN-high operating point did not converge at slow_cold or fast_hot (doc/failures.md, section 4)
+     - rows ``bias_vtail_settle`` (9.6 to 19.2 ns), ``startup`` and ``main_corners`` at slow_cold,
+       listed as pending
+   * - R24
+     - the core's noise factor is about twice its budget
+     - high
+     - tail filter (10 pF MIM with 3 ohm at each tail's drain, 0.5 nH choke to the emitter), 13 followers,
+       I0 raised to 37.5 mA at tt
+     - row ``core_noise`` (core_noise: −113.62, −114.28 and −112.69 dBc/Hz)
+   * - R26
+     - the replica npn13G2 stops the time step in mismatch samples, and with the new core also at tt
+     - high
+     - a 1.66 kohm and 0.6 pF filter on the replica's base keeps the 10 GHz ripple of VB off it, and a
+       10 ohm rsil in its emitter parts it from the stiff tail drain node; both copy the core's DC drops
+       (base feed, choke). The replica runs without self-heating (selft=0, stated in the schematic)
+     - rows ``main_typical``, ``tank_current_mismatch`` and ``output_swing_mismatch`` (10 samples)
+   * - R27
+     - reference filters charged from their reference currents hold start-up back
+     - high
+     - not built with the preset (R19); a filter held by an IREF kept alive while EN is low needed no
+       charging in the attempt
+     - listed as pending with R19
+   * - R28
+     - the core's budget is out of reach with the base feed and I0 alone
+     - high
+     - the tail filter as the baseline; Re Z won back with the core's own sizes
+     - rows ``core_port_resistance`` (−5.12, −4.72 and −5.29 ohm) and ``core_noise``
+   * - R31
+     - a diode-connected master lands the tails 24 % short at slow_cold
+     - high
+     - not built (R19); the attempt held the master's drain at the tails' V_DS with a cascode
+     - listed as pending with R19
+   * - R32
+     - the chokes and the tail filter form a second series loop that the core drives
+     - high
+     - 3 ohm rsil in series with each 10 pF MIM
+     - row ``core_modes`` (ring ratio under 1e-6 at every corner; 0.95 with the resistor replaced by a near-short in a scratch
+       copy)

@@ -588,15 +588,15 @@ C {lab_pin.sym} 4640 990 0 1 {name=l177 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 4640 960 0 1 {name=l178 sig_type=std_logic lab=VCC}
 T {Tail current loop} 5400 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 5400 120 0 0 {name=Q_REPLICA
-model=npn13G2
+model="npn13G2 selft=0"
 spiceprefix=X
 Nx=5
 }
 C {lab_pin.sym} 5420 90 0 1 {name=l201 sig_type=std_logic lab=collector}
-C {lab_pin.sym} 5380 120 0 0 {name=l202 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 5420 150 0 1 {name=l203 sig_type=std_logic lab=replica_emitter}
+C {lab_pin.sym} 5380 120 0 0 {name=l202 sig_type=std_logic lab=replica_base}
+C {lab_pin.sym} 5420 150 0 1 {name=l203 sig_type=std_logic lab=replica_degen}
 C {lab_pin.sym} 5420 120 0 1 {name=l204 sig_type=std_logic lab=VSS}
-T {one core follower at 1/32, same density} 5550 100 0 0 0.25 0.25 {}
+T {one core side at 1/33 of the current; no self-heating, whose thermal node went NaN in mismatch samples} 5550 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 260 0 0 {name=MN_REPLICA
 l=0.13u
 w=60u
@@ -743,3 +743,37 @@ C {lab_pin.sym} 5400 1830 0 1 {name=l250 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5400 1940 0 0 {name=C_EMITTER_WIRE model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 5400 1910 0 1 {name=l251 sig_type=std_logic lab=replica_emitter}
 C {lab_pin.sym} 5400 1970 0 1 {name=l252 sig_type=std_logic lab=VSS}
+T {Replica base filter} 6300 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 6420 120 0 0 {name=R_REPLICA_BASE
+w=1u
+l=6.2u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 6420 90 0 0 {name=l901 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 6420 150 0 0 {name=l902 sig_type=std_logic lab=replica_base}
+T {1.66 kohm, the core base feed drop at 1/33 of the current; with C_REPLICA_BASE it keeps the 10 GHz ripple of VB off the replica, whose self-heating stopped the time step} 6570 100 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 6420 260 0 0 {name=C_REPLICA_BASE
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 6420 230 0 0 {name=l903 sig_type=std_logic lab=replica_base}
+C {lab_pin.sym} 6420 290 0 0 {name=l904 sig_type=std_logic lab=VSS}
+T {0.6 pF, 16 MHz with the resistor} 6570 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 6420 400 0 0 {name=R_REPLICA_EMITTER
+w=10u
+l=13u
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 6420 370 0 0 {name=l905 sig_type=std_logic lab=replica_degen}
+C {lab_pin.sym} 6420 430 0 0 {name=l906 sig_type=std_logic lab=replica_emitter}
+T {10 ohm: the chokes' 13.5 mV DC drop at 1/33 of the current; it also parts the replica's emitter from the stiff tail drain node, where the time step collapsed} 6570 380 0 0 0.25 0.25 {}

@@ -45,10 +45,12 @@ now starts from a base kick at the point's own operating point. What is left is 
 27 % to 0.4 %, but Re Z fell from −4.72 to −3.59, −3.34 and −3.63 ohm at tt, slow_cold and fast_hot
 (core_ac), because the tails' drain capacitance no longer sits on the port. The old core then cancelled the
 tank's loss only at 16.6 mA (core_vi, tt) and not at all at slow_cold. A C_C of 3.6 pF alone gave −4.00 and
-−3.71 ohm (scratch core_ac runs of the same netlist). Fix: 12 followers a side instead of 16 (less collector
-capacitance), R_L/2 raised from 4.7 to 5.2 ohm and C_C from 2.5 to 7.3 pF, which give −5.19, −4.75 and
-−5.39 ohm (core_ac) at a port noise of 0.445, 0.390 and 0.503 nV/√Hz. The larger gain raised I0, so the
-limiter tap came down from 3.0 to 2.6 ohm.
+−3.71 ohm (scratch core_ac runs of the same netlist). A first fix with 12 followers a side, R_L/2 of 5.2 ohm,
+a 2.6 ohm tap and 7.3 pF gave −5.19, −4.75 and −5.39 ohm, but the core_noise bench then put the core and
+tank term at −113.16, −113.77 and −112.28 dBc/Hz, 0.2 dB over its row at fast_hot, with the followers at
+33 % of the weighted noise. Fix: 13 followers a side, R_L/2 of 5.3 ohm tapped 2.9 ohm below VCC and C_C of
+8.4 pF. Re Z is −5.12, −4.72 and −5.29 ohm (core_ac), I0 37.5, 35.4 and 38.0 mA (core_vi) and the term
+−113.62, −114.28 and −112.69 dBc/Hz (core_noise), all with the first cut's bias.
 
 **Without its damping resistor the tail filter oscillates.** With the 3 ohm rsil replaced by a 200 µm wide, 1 µm long piece (in
 a scratch copy of the core_modes deck) the core with its chokes and no tank rang at 0.95 of its kicked
@@ -109,8 +111,13 @@ VVAR, and C(V) was not monotonic. Fix: the bench starts with PRE low.
 oscillation is steady (tank current and supply power flat in the saved trace). A 97 fF MIM on the replica
 emitter let those three finish when rerun alone (27.5 to 34.6 mA), but in a whole run with it samples 3, 5,
 7 and 8 stalled instead, so it was taken out. Turning off the replica's self-heating (selft=0) let samples 1
-and 6 finish but not sample 5, and it was not kept. Not fixed; the two mismatch rows stand in the pending list
-with the seven samples that finish (27.5 to 33.8 mA, 469 to 581 mVpp).
+and 6 finish but not sample 5, and it was not kept. The stall came back with the 13-follower core, in the nominal tt run (at 35.9 ns) and in samples 1, 3, 6
+and 9 (sign-off run of commit "Core: 13 followers"). Three further attempts: a 1.66 kohm and 0.6 pF filter
+on the replica's base (the core's base-feed drop at 1/33 of the current) let tt and samples 1, 3, 6 and 9
+finish but sample 4 stalled at 29.3 ns; selft=0 on the replica as well left samples 4 and 7 stalling (sample 4
+at 36.4 ns), so the NaN was not the whole cause; a 10 ohm rsil in the replica's emitter (the chokes' 13.5 mV DC
+drop at 1/33 of the current) let samples 4 and 7 finish (39.1 and 36.6 mA, scratch runs of the sign-off
+decks). All three are kept.
 
 **605 µA drawn while disabled.** With EN low the VVAR sense PMOS conducted from its drive node into VVAR and
 left the pass device half on. Fix: a series PMOS opens the pass device's supply and the drive node is
@@ -129,6 +136,33 @@ series with the 20 pF doubled to 44 ohm, giving 60.0, 71.7 and 79.5 degrees (bia
 
 **V_x and the precharge delay short.** V_x fell to 18 mV at slow_cold with β = 800, and PRE released after
 39.5 ns. Fix: a 24 µm VB sink with a 32 ohm R_X, and 1 pF in the delay.
+
+**Bias preset and reference filters not taken.** A new srvco_bias was built and run on the bias_start bench
+but is not in the tree, because its DC operating point with EN high does not solve. The cut kept IREF
+alive while EN is low, so two 1.2 MΩ rhigh lines with 10 pF (the V_x sink's gate and the loop reference,
+shorted until PRE) need no charging at EN; a one-shot of 3.7 to 5.4 ns boosted the 400 µA PMOS gate to
+1.6 mA and fed a 190 µm master (the tails' fingers, drain held at the tails' V_DS by a cascode) with
+4.25 mA; the loop's pull-up was 300 µA with a 12x sink. Three recorded attempts on bias_start (tt,
+slow_cold, fast_hot):
+
+| attempt | VTAIL settling (ns) | VB settling (ns) | tail at the end of the preset (%) | overshoot (%) |
+|---|---|---|---|---|
+| kicks on IREF and the PMOS gate, a preset mirror of its own, 20x precharge copies on the filters | 25.3, 37.7, 21.5 | 50.8, 74.3, 36.8 | 65, 48, 78 | 0 |
+| IREF kept alive, gate boost, emitter-level copy from an npn follower | 4.5, 5.2, 3.8 | 8.1, 9.3, 7.5 | 96, 90, 108 | 3.8, 3.8, 11 |
+| level copy from the replica emitter, bleeders on idle nodes | 3.6, 5.1, 3.8 | 9.3, 8.4, 7.7 | 100, 90, 119 | 77, 34, 115 |
+
+VB misses 6 ns in every attempt. At turn-on each collector falls by R_L/2·I_C ≈ 0.23 V and pulls its
+opposite base down through the 8.4 pF C_C, so the bases draw about 4 pC from VB through R_X (32 ohm); VB
+sags by 40 to 70 mV and recovers with R_X·(C_VB + 2 C_C) ≈ 0.9 ns, which needs about 8 ns to come within
+0.64 mV (2 % of V_x). The levers are a lower R_X with a larger sink, or a VB driver of lower impedance
+during the preset. The second attempt met the VTAIL row at every corner, but its operating point with EN
+high (core_ac, core_vi, core_noise, core_modes, bias_loop, tune, push) failed to converge at slow_cold or
+fast_hot: gmin and source stepping fail, and the transient fallback ends with "timestep too small" in
+an npn13G2 or, where it finishes, leaves the 12 µs filter nodes up to 32 mV short. The failure came and
+went with idle nodes fed by a current source into an open switch (the master's feed, the boost diode,
+the one-shot ramp) and with the replica's base filter; bleeders, longer iteration limits, gmin and
+optran settings did not make all three corners converge. Not fixed: the first cut's bias stays, and the
+bias settling rows, the preset rows and the start-up rows at slow_cold stand in the pending list.
 
 ## 5. Benches and measurement
 
