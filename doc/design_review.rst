@@ -188,7 +188,8 @@ commit "Core: 13 followers ..."); none comes from the model or an extracted layo
      - high
      - a 1.66 kohm and 0.6 pF filter on the replica's base keeps the 10 GHz ripple of VB off it, and a
        10 ohm rsil in its emitter parts it from the stiff tail drain node; both copy the core's DC drops
-       (base feed, choke). The replica runs without self-heating (selft=0, stated in the schematic)
+       (base feed, choke); the collector diode widened fourfold takes the replica out of saturation, the
+       cause found last. The replica runs without self-heating (selft=0, stated in the schematic)
      - rows ``main_typical``, ``tank_current_mismatch`` and ``output_swing_mismatch`` (10 samples)
    * - R27
      - reference filters charged from their reference currents hold start-up back

@@ -612,8 +612,8 @@ C {lab_pin.sym} 5420 260 0 1 {name=l208 sig_type=std_logic lab=VSS}
 T {tail finger, 1.35 mA at 45 mA a tail} 5550 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 400 0 0 {name=MP_COLLECTOR
 l=0.5u
-w=120u
-ng=12
+w=480u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -622,11 +622,11 @@ C {lab_pin.sym} 5420 370 0 1 {name=l209 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 5380 400 0 0 {name=l210 sig_type=std_logic lab=collector}
 C {lab_pin.sym} 5420 430 0 1 {name=l211 sig_type=std_logic lab=collector}
 C {lab_pin.sym} 5420 400 0 1 {name=l212 sig_type=std_logic lab=VCC}
-T {senses the replica collector} 5550 380 0 0 0.25 0.25 {}
+T {senses the replica collector; wide, so its low V_SG keeps the replica out of saturation (V_BC 0.5 V at tt, 0.7 V with 120 um)} 5550 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 540 0 0 {name=MP_COPY
 l=0.5u
-w=20u
-ng=2
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

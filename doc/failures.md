@@ -117,7 +117,12 @@ on the replica's base (the core's base-feed drop at 1/33 of the current) let tt 
 finish but sample 4 stalled at 29.3 ns; selft=0 on the replica as well left samples 4 and 7 stalling (sample 4
 at 36.4 ns), so the NaN was not the whole cause; a 10 ohm rsil in the replica's emitter (the chokes' 13.5 mV DC
 drop at 1/33 of the current) let samples 4 and 7 finish (39.1 and 36.6 mA, scratch runs of the sign-off
-decks). All three are kept.
+decks), but the whole mismatch run then stalled in samples 1, 3, 4 and 6. Cause: the replica's collector
+sat on a 120 µm PMOS diode at 0.46 V, so the replica ran saturated with V_BC = 0.70 V at tt (against about
+0.2 V in a core follower), and its stored charge made the time step collapse. Fix: the collector diode and
+its copy widened four times (480 and 80 µm), which puts V_BC at 0.51, 0.57 and 0.34 V at tt, slow_cold and
+fast_hot; samples 1, 3, 4 and 6 then finish (35.4, 37.5, 36.8 and 32.2 mA, scratch runs of the sign-off
+decks). The base filter, the emitter resistor and selft=0 are kept.
 
 **605 µA drawn while disabled.** With EN low the VVAR sense PMOS conducted from its drive node into VVAR and
 left the pass device half on. Fix: a series PMOS opens the pass device's supply and the drive node is
