@@ -638,7 +638,7 @@ C {lab_pin.sym} 5420 540 0 1 {name=l216 sig_type=std_logic lab=VCC}
 T {1/6 copy, 225 uA} 5550 520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 680 0 0 {name=MN_LOOP
 l=0.5u
-w=16u
+w=16.25u
 ng=4
 m=1
 model=sg13_lv_nmos

@@ -122,7 +122,11 @@ sat on a 120 µm PMOS diode at 0.46 V, so the replica ran saturated with V_BC = 
 0.2 V in a core follower), and its stored charge made the time step collapse. Fix: the collector diode and
 its copy widened four times (480 and 80 µm), which puts V_BC at 0.51, 0.57 and 0.34 V at tt, slow_cold and
 fast_hot; samples 1, 3, 4 and 6 then finish (35.4, 37.5, 36.8 and 32.2 mA, scratch runs of the sign-off
-decks). The base filter, the emitter resistor and selft=0 are kept.
+decks). The base filter, the emitter resistor and selft=0 are kept. With the replica's collector higher its current balance shifted, the
+tails fell to 43.0, 42.7 and 43.5 mA and the core and tank term to −112.44 dBc/Hz at fast_hot (sign-off run
+of commit "Bias replica out of saturation"); the loop reference (MN_LOOP) widened from 16 to 16.25 µm puts
+the tails at 43.8, 43.4 and 44.2 mA and the term at −113.66 (tt) and −112.64 dBc/Hz (fast_hot) (core_ac,
+core_noise).
 
 **605 µA drawn while disabled.** With EN low the VVAR sense PMOS conducted from its drive node into VVAR and
 left the pass device half on. Fix: a series PMOS opens the pass device's supply and the drive node is
