@@ -158,7 +158,7 @@ Two later rounds worked cases through the landed first cut and the revised plan.
 findings on the core and its bias. The tuning-network findings (R20 to R23, R25, R29, R30) come with the
 tuning network and are not listed here. Figures are from the schematic netlists (core_ac, core_vi,
 core_noise, core_modes and bias_start at tt, slow_cold and fast_hot, sign-off run on a clean clone at
-commit "Core: 13 followers ..."); none comes from the model or an extracted layout.
+commit "Bias: loop reference widened 1.5 %"); none comes from the model or an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ commit "Core: 13 followers ..."); none comes from the model or an extracted layo
      - high
      - tail filter (10 pF MIM with 3 ohm at each tail's drain, 0.5 nH choke to the emitter), 13 followers,
        I0 raised to 37.5 mA at tt
-     - row ``core_noise`` (core_noise: −113.62, −114.28 and −112.69 dBc/Hz)
+     - row ``core_noise`` (core_noise: −113.66, −114.43 and −112.64 dBc/Hz)
    * - R26
      - the replica npn13G2 stops the time step in mismatch samples, and with the new core also at tt
      - high
@@ -201,7 +201,7 @@ commit "Core: 13 followers ..."); none comes from the model or an extracted layo
      - the core's budget is out of reach with the base feed and I0 alone
      - high
      - the tail filter as the baseline; Re Z won back with the core's own sizes
-     - rows ``core_port_resistance`` (−5.12, −4.72 and −5.29 ohm) and ``core_noise``
+     - rows ``core_port_resistance`` (−5.13, −4.73 and −5.29 ohm) and ``core_noise``
    * - R31
      - a diode-connected master lands the tails 24 % short at slow_cold
      - high

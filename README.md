@@ -49,33 +49,32 @@ The macro's pins are listed below.
 ## 3. Results
 
 The table below gives the figures of the whole circuit from the sign-off run of the schematic netlists
-(`signoff run signoff/srvco.toml` at commit "Tune and push start from a base kick", every block as
-transistors, no extracted layout). Nothing here comes from the model, which is not built yet.
+(`.ci/run` on a clean clone at commit "Bias: loop reference widened 1.5 %", every block as transistors, no
+extracted layout). Nothing here comes from the model, which is not built yet.
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.996 | | | 9.6 to 10.4 at tt, met |
-| tank-current amplitude (mA) | 30.7 | refused | 29.6 | at least 20, open at slow_cold |
-| output swing (mVpp differential) | 526 | refused | 520 | at least 300, open at slow_cold |
-| enable to 90 % of final amplitude (ns) | 17.9 | refused | 16.1 | at most 20, open at slow_cold |
-| limiter-diode peak current, one side, last 10 ns (mA) | 12.7 | | | printed |
-| peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | 1.05 | 0.91 | at most 1.5, met |
-| DC power (mW) | 128.9 | | | at most 140 at tt, met |
-| lowest frequency at the tune ends (GHz) | 9.09 | 8.87 | 9.34 | at most 9.6, met |
-| highest frequency at the tune ends (GHz) | 10.80 | 10.54 | 11.06 | at least 10.4, met |
-| least overlap of adjacent bands (MHz) | 277 | 143 | 390 | at least 0, met |
-| supply pushing, bands 00 and 11 (MHz/V) | 157 | 164 | 99 | at most 100, open |
-| supply pushing after a 10 mV step, printed (MHz/V) | 1214 | 602 | 951 | none |
+| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 10.039 | | | 9.6 to 10.4 at tt, met |
+| tank-current amplitude (mA) | 36.0 | refused | 35.4 | at least 20, open at slow_cold |
+| output swing (mVpp differential) | 543 | refused | 545 | at least 300, open at slow_cold |
+| enable to 90 % of final amplitude (ns) | 17.3 | refused | 14.6 | at most 20, open at slow_cold |
+| limiter-diode peak current, one side, last 10 ns (mA) | 21.4 | 20.6 | 20.9 | printed |
+| peak V_CE of any npn13G2 at 1.26 V (V) | 1.01 | 1.06 | 0.91 | at most 1.5, met |
+| DC power (mW) | 128.2 | | | at most 140 at tt, met |
+| lowest frequency at the tune ends (GHz) | 9.10 | 8.90 | 9.32 | at most 9.6, met |
+| highest frequency at the tune ends (GHz) | 10.94 | 10.72 | 11.17 | at least 10.4, met |
+| least overlap of adjacent bands (MHz) | 256 | 113 | 382 | at least 0, met |
+| supply pushing, bands 00 and 11 (MHz/V) | 76.9 | 87.1 | 67.9 | at most 100, met |
+| supply pushing after a 10 mV step, printed (MHz/V) | 869 | 602 | 712 | none |
 
 "Refused" means that the measurement code found no settled oscillation in the last 10 ns of the run, so
-the bench gave no figure. At slow_cold the bias needs about 18 ns to settle after EN and the tank is full
-only about 31 ns after EN, at about 30 mA. The dynamic pushing is the varactor's megohm nodes seeing a fast
-supply step through the X/Y common mode; a supply noise of 1 µV/√Hz at 1 MHz already gives about
-1.2 kHz/√Hz of frequency noise by this path. Phase noise, interior coverage and the model's agreement wait
-for the model. The coverage and swing rows bind on the extracted layout, which is not drawn yet; the
-schematic figures above stand in until then. Of the 10 fixed-seed mismatch samples at tt, seven finish (27.5 to 33.8 mA,
-469 to 581 mVpp) and three stop on a time-step stall in the bias's replica transistor; the two mismatch
-rows are open. The limiter figure comes from `make` (osc at tt) after that run.
+the bench gave no figure. At slow_cold the first cut's bias still settles VTAIL and VB 19.2 and 27.6 ns
+after EN, and the tank envelope moves 9.9 % over the last 10 ns. The slow_cold corner at 1.26 V (run for the
+V_CE row) gives 34.6 mA, 511 mVpp and a t90 of 21.5 ns. All 10 fixed-seed mismatch samples at tt finish,
+with 33.0 to 38.4 mA and 498 to 578 mVpp, so both mismatch rows are met. The dynamic pushing is the
+varactor's megohm nodes seeing a fast supply step through the X/Y common mode. Phase noise, interior
+coverage and the model's agreement wait for the model. The coverage and swing rows bind on the extracted
+layout, which is not drawn yet, and the schematic figures above stand in until then.
 
 ## 4. Block benches
 
@@ -84,20 +83,30 @@ Each leaf has its own bench in `benches/`, whose figures are the project's own r
 
 | bench | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|---|
-| core_ac | Re Z of the core port at 10 GHz (ohm) | −4.72 | −4.33 | −4.81 | at most −4.6, open at slow_cold |
-| core_ac | collector current of one side (mA) | 44.3 | 43.8 | 45.0 | 42.5 to 47.5, met |
-| core_vi | amplitude cancelling 3.45 ohm (mA) | 31.2 | 28.9 | 30.6 | 27 to 36, met |
-| core_vi | limiter-diode peak current (mA) | 16.3 | 14.9 | 15.4 | at least 2, met |
-| core_vi | follower emitter at the trough (V) | 0.30 | 0.19 | 0.44 | at least 0.15, met |
-| bias_start | VTAIL settling after EN (ns) | 10.0 | 18.4 | 8.4 | at most 6, open |
-| bias_start | VB settling after EN (ns) | 12.9 | 21.5 | 10.9 | at most 6, open |
+| core_ac | Re Z of the core port at 10 GHz (ohm) | −5.13 | −4.73 | −5.29 | at most −4.6, met |
+| core_ac | collector current of one side (mA) | 43.8 | 43.4 | 44.2 | 42.5 to 47.5, met |
+| core_ac | port noise at the operating point (nV/√Hz) | 0.432 | 0.378 | 0.488 | printed |
+| core_vi | amplitude cancelling 3.45 ohm (mA) | 37.7 | 36.1 | 37.8 | 36 to 38 at tt, 30 to 40, met |
+| core_vi | limiter-diode peak current (mA) | 20.4 | 19.0 | 20.2 | at least 2, met |
+| core_vi | follower emitter at the trough (V) | 0.27 | 0.156 | 0.40 | at least 0.15, met |
+| core_vi | tail current at the trough (% of DC) | 92.8 | 90.7 | 93.5 | at least 90, met |
+| core_vi | V_CE,min and V_BC,max of a follower (V) | 0.34, 0.51 | 0.46, 0.46 | 0.23, 0.55 | printed |
+| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.66 | −114.43 | −112.64 | at most −112.5, met |
+| core_modes | ring ratio of the kicked core with its chokes and no tank | < 1e-6 | < 1e-6 | < 1e-6 | at most 0.01, met |
+| bias_start | VTAIL settling after EN (ns) | 11.4 | 19.2 | 9.6 | at most 6, open |
+| bias_start | VB settling after EN (ns) | 16.9 | 27.6 | 14.4 | at most 6, open |
 | bias_start | precharge release after EN (ns) | 49.1 | 59.2 | 41.8 | 40 to 80, met |
-| bias_loop | VVAR loop phase margin (degrees) | 60.0 | 71.7 | 79.5 | at least 45, met |
+| bias_loop | VVAR loop phase margin (degrees) | 60.0 | 71.8 | 79.5 | at least 45, met |
 | bank | bit 0 and bit 1 steps (fF) | 35.4, 71.0 | 41.2, 82.7 | 29.8, 59.8 | at least 28 and 56, met |
 | bank | series resistance at code 11 (ohm) | 0.21 | 0.21 | 0.24 | at most 0.3, met |
 | bank | largest oxide voltage at ±0.8 V (V) | 1.20 | 1.14 | 1.26 | at most 1.32, met |
 | var | capacitance change over VTUNE (fF) | 75.4 | 72.4 | 77.0 | at least 62, met |
 | var | bias noise at 1 MHz (nV/√Hz) | 1.30 | 1.07 | 1.60 | at most 1.6, met |
+
+The core_noise bench sweeps a DC port current over a full cycle of I0·sinθ in 32 steps, weights the port's
+.noise at 10 GHz by cos²θ, and takes I0 from the describing function at the tank loss it measures itself
+(3.46, 3.44 and 3.47 ohm with the bank, varactor and buffer). Loads give 54 to 56 % of the weighted noise,
+followers 32 to 40 %, base feeds 8 %, tails under 1 %.
 
 ## 5. Sign-off
 
