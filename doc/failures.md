@@ -120,7 +120,7 @@ drop at 1/33 of the current) let samples 4 and 7 finish (39.1 and 36.6 mA, scrat
 decks), but the whole mismatch run then stalled in samples 1, 3, 4 and 6. Cause: the replica's collector
 sat on a 120 µm PMOS diode at 0.46 V, so the replica ran saturated with V_BC = 0.70 V at tt (against about
 0.2 V in a core follower), and its stored charge made the time step collapse. Fix: the collector diode and
-its copy widened four times (480 and 80 µm), which puts V_BC at 0.51, 0.57 and 0.34 V at tt, slow_cold and
+its copy widened four times (480 and 80 µm), which puts V_BC at 0.51, 0.57 and 0.42 V at tt, slow_cold and
 fast_hot; samples 1, 3, 4 and 6 then finish (35.4, 37.5, 36.8 and 32.2 mA, scratch runs of the sign-off
 decks). The base filter, the emitter resistor and selft=0 are kept. With the replica's collector higher its current balance shifted, the
 tails fell to 43.0, 42.7 and 43.5 mA and the core and tank term to −112.44 dBc/Hz at fast_hot (sign-off run
