@@ -24,8 +24,10 @@ xbias  vcc 0 iref en vb vtail vvar pre srvco_bias
 * from the bias cell's. The port is left open: 3 ohm across it oscillates.
 vcore  vcc_core      0  {vdd}
 xcore  vcc_core 0 vb vtail e1 e2 d1 d2 srvco_core
-xch1   d1 e1 srvco_choke
-xch2   d2 e2 srvco_choke
+vside1 d1 choke1 0
+vside2 d2 choke2 0
+xch1   choke1 e1 srvco_choke
+xch2   choke2 e2 srvco_choke
 vsinks buffer_drain  0  {vsink}
 xsink1 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
 xsink2 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
@@ -55,7 +57,8 @@ xgate8 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xwire  pre 0 cparasitic C=50f
 
 .tran 20p 150n
-.save v(vcc) v(en) v(vb) v(vtail) v(vvar) v(pre) i(vbias) i(vcore)
+.save v(vcc) v(en) v(vb) v(vtail) v(vvar) v(pre) i(vbias) i(vcore) i(vside1) i(vside2)
++ v(xbias.preset) v(xbias.iref_quiet)
 
 .control
 set num_threads=1
@@ -97,7 +100,8 @@ let vx_end   = vcc_level - vb_end
 let tail_err = abs(v(vtail) - vtail_end) / vtail_end
 let vx_err   = abs(v(vb) - vb_end) / vx_end
 let vvar_err = abs(v(vvar) - vvar_end) / vvar_end
-let settle = vector(3)
+let quiet_err = abs(v(xbias.iref_quiet) - v(xbias.iref_quiet)[last]) / v(xbias.iref_quiet)[last]
+let settle = vector(4)
 let index = last
 while index > 0
   if tail_err[index] > 0.02
@@ -122,11 +126,53 @@ while index > 0
   let index = index - 1
 end
 let settle[2] = time[index]
+let index = last
+while index > 0
+  if quiet_err[index] > 0.02
+    break
+  end
+  let index = index - 1
+end
+let settle[3] = time[index]
+
+* A node that never leaves its band counts as settled at the EN edge.
+let index = 0
+while index < 4
+  if settle[index] < en_edge
+    let settle[index] = en_edge
+  end
+  let index = index + 1
+end
+
+* ---- tails at the end of the preset ---------------------------------
+* Each side is read in its choke, so the tail filter's charge current
+* is counted.
+let preset = v(xbias.preset)
+let index = 1
+while preset[index] < half
+  let index = index + 1
+end
+while preset[index] > half
+  let index = index + 1
+end
+let preset_end = time[index]
+let side1 = -i(vside1)
+let side2 = -i(vside2)
+let tail1_preset_pct = 100 * side1[index] / side1[last]
+let tail2_preset_pct = 100 * side2[index] / side2[last]
+let rise1 = vecmax(side1) / side1[last] - 1
+let rise2 = vecmax(side2) / side2[last] - 1
+let tail_overshoot_pct = 100 * rise1
+if rise2 > rise1
+  let tail_overshoot_pct = 100 * rise2
+end
 
 * ---- figures ---------------------------------------------------------
 let vtail_settle_ns = (settle[0] - en_edge) * 1e9
 let vb_settle_ns    = (settle[1] - en_edge) * 1e9
 let vvar_settle_ns  = (settle[2] - en_edge) * 1e9
+let reference_settle_ns = (settle[3] - en_edge) * 1e9
+let preset_ns       = (preset_end - en_edge) * 1e9
 let pre_delay_ns    = (pre_edge - en_edge) * 1e9
 let vtail_v         = vtail_end
 let vx_mv           = vx_end * 1e3
@@ -137,6 +183,11 @@ let i_off_ua        = -supply_off * 1e6
 echo "vtail_settle_ns = $&vtail_settle_ns"
 echo "vb_settle_ns = $&vb_settle_ns"
 echo "vvar_settle_ns = $&vvar_settle_ns"
+echo "reference_settle_ns = $&reference_settle_ns"
+echo "preset_ns = $&preset_ns"
+echo "tail1_preset_pct = $&tail1_preset_pct"
+echo "tail2_preset_pct = $&tail2_preset_pct"
+echo "tail_overshoot_pct = $&tail_overshoot_pct"
 echo "pre_delay_ns = $&pre_delay_ns"
 echo "vtail_v = $&vtail_v"
 echo "vx_mv = $&vx_mv"

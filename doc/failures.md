@@ -146,32 +146,51 @@ series with the 20 pF doubled to 44 ohm, giving 60.0, 71.7 and 79.5 degrees (bia
 **V_x and the precharge delay short.** V_x fell to 18 mV at slow_cold with β = 800, and PRE released after
 39.5 ns. Fix: a 24 µm VB sink with a 32 ohm R_X, and 1 pF in the delay.
 
-**Bias preset and reference filters not taken.** A new srvco_bias was built and run on the bias_start bench
-but is not in the tree, because its DC operating point with EN high does not solve. The cut kept IREF
-alive while EN is low, so two 1.2 MΩ rhigh lines with 10 pF (the V_x sink's gate and the loop reference,
-shorted until PRE) need no charging at EN; a one-shot of 3.7 to 5.4 ns boosted the 400 µA PMOS gate to
-1.6 mA and fed a 190 µm master (the tails' fingers, drain held at the tails' V_DS by a cascode) with
-4.25 mA; the loop's pull-up was 300 µA with a 12x sink. Three recorded attempts on bias_start (tt,
-slow_cold, fast_hot):
+**Bias preset and reference filters.** Three attempts on the bias_start bench (tt, slow_cold, fast_hot)
+were not taken, and the fourth is in the tree:
 
 | attempt | VTAIL settling (ns) | VB settling (ns) | tail at the end of the preset (%) | overshoot (%) |
 |---|---|---|---|---|
 | kicks on IREF and the PMOS gate, a preset mirror of its own, 20x precharge copies on the filters | 25.3, 37.7, 21.5 | 50.8, 74.3, 36.8 | 65, 48, 78 | 0 |
 | IREF kept alive, gate boost, emitter-level copy from an npn follower | 4.5, 5.2, 3.8 | 8.1, 9.3, 7.5 | 96, 90, 108 | 3.8, 3.8, 11 |
 | level copy from the replica emitter, bleeders on idle nodes | 3.6, 5.1, 3.8 | 9.3, 8.4, 7.7 | 100, 90, 119 | 77, 34, 115 |
+| kept: cascoded master closed through VTAIL, resistor-timed one-shot and PRE delay, one filtered IREF | 6.0, 8.3, 5.3 | 11.9, 14.1, 11.3 | 96, 87, 105 | 4.7, 2.4, 5.0 |
 
-VB misses 6 ns in every attempt. At turn-on each collector falls by R_L/2·I_C ≈ 0.23 V and pulls its
-opposite base down through the 8.4 pF C_C, so the bases draw about 4 pC from VB through R_X (32 ohm); VB
-sags by 40 to 70 mV and recovers with R_X·(C_VB + 2 C_C) ≈ 0.9 ns, which needs about 8 ns to come within
+The second and third attempts met VTAIL, but their operating point with EN high (core_ac, core_vi,
+core_noise, core_modes, bias_loop, tune, push) did not converge at slow_cold or fast_hot. The transient
+fallback then left the 12 µs filter nodes unsettled. A bisection on the fourth cut found the cause. The
+PRE delay's ramp node was charged by a 1 µm PMOS current source, so in DC it was held only by a device
+at zero current, and once PRE also gated the filter short, that node sat inside the tail loop's
+reference path. Removing the preset, the one-shot or the PRE-gated short each let core_ac converge at
+slow_cold, and gmin = 1e-10 did too. Fix: the ramp and the one-shot are charged through rppd resistors,
+so every timing node is fixed in the DC solution (core_ac, core_vi, core_modes, bias_loop, bias_start
+converge at all three corners with default options).
+
+The master (116 µm of tail fingers) is closed as a diode through a 200 µm cascode whose gate sits one
+V_GS above the replica emitter, so its drain is at the tails' V_DS. A pass switch between a separate
+master node and VTAIL dropped 50 to 150 mV at slow_cold and was taken out: the feed and the cascode
+drain land on VTAIL itself, and the cascode gate is pulled to VSS after the preset. Its level device
+takes its current from the replica emitter, which the loop reads as a smaller replica current, so it
+is kept to 10 µm. With the loop's pull-up at 300 µA (sink 12 times the excess) the tails went 13 to 17 %
+over after the preset, because the replica's collector node still lagged and the pull-up ran on. At
+100 µA with a 4x sink the overshoot is 2.4 to 5.0 %. An L = 0.2 µm collector mirror settled faster
+(3.9 to 6.6 ns) but spread the final tail current over 43.3 to 46.5 mA and was not kept.
+
+Still missed: VTAIL at slow_cold (8.3 ns), because the preset ends with the tails at 87 % and the
+100 µA pull-up finishes the step; the tail current at the end of the preset (87 to 105 % against
+±2 %), because the level device's copy of the replica emitter is 35 mV low at fast_hot and the preset
+ends while VB is still recovering; the one-shot length (3.7 to 6.1 ns against 4 to 5 ns). VB misses
+6 ns in every attempt. At turn-on each collector falls by R_L/2·I_C ≈ 0.23 V and pulls its opposite
+base down through the 8.4 pF C_C, so the bases draw about 4 pC from VB through R_X (32 ohm). VB sags
+by 40 to 70 mV and recovers with R_X·(C_VB + 2 C_C) ≈ 0.9 ns, which needs about 8 ns to come within
 0.64 mV (2 % of V_x). The levers are a lower R_X with a larger sink, or a VB driver of lower impedance
-during the preset. The second attempt met the VTAIL row at every corner, but its operating point with EN
-high (core_ac, core_vi, core_noise, core_modes, bias_loop, tune, push) failed to converge at slow_cold or
-fast_hot: gmin and source stepping fail, and the transient fallback ends with "timestep too small" in
-an npn13G2 or, where it finishes, leaves the 12 µs filter nodes up to 32 mV short. The failure came and
-went with idle nodes fed by a current source into an open switch (the master's feed, the boost diode,
-the one-shot ramp) and with the replica's base filter; bleeders, longer iteration limits, gmin and
-optran settings did not make all three corners converge. Not fixed: the first cut's bias stays, and the
-bias settling rows, the preset rows and the start-up rows at slow_cold stand in the pending list.
+during the preset. The whole circuit starts in time at every corner with this bias: t90 is 13.7, 16.8
+and 12.8 ns at tt, slow_cold and fast_hot, and 15.5 ns at slow_cold 1.26 V (scratch osc runs of the
+committed netlists, schematic).
+
+**A 30 µm single-finger PMOS gave a sixth of its current.** MP_TAIL drawn as w = 30 µm with ng = 1
+carried 52 µA where 300 µA was expected from its 40 µm, four-finger diode (operating point, tt). With
+ng = 3 it carried 307 µA. Wide single fingers are kept out of every mirror.
 
 ## 5. Benches and measurement
 
