@@ -1,6 +1,6 @@
-srvco_bias VVAR loop stability bench
+srvco_bias VVAR and VTAIL loop stability bench
 * ----------------------------------------------------------------------
-* bias_loop.sp  VVAR regulation loop gain and load steps
+* bias_loop.sp  VVAR and VTAIL loop gains and steps
 * ----------------------------------------------------------------------
 
 .param vsink = 0.3
@@ -11,6 +11,7 @@ srvco_bias VVAR loop stability bench
 .param t3    = 620n
 .param t4    = 920n
 .param tstop = 1220n
+.param tail_step = 20u
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t3 = {t3}
@@ -65,7 +66,18 @@ ccommon_dead common_dead 0 30p
 
 iprobe_dead 0 vvar_dead dc 0 ac 1
 
-.save v(vvar) v(vvar_dead)
+* ---- VTAIL loop on the dead copy ------------------------------------
+* The VTAIL loop is measured on xbias_dead, so its step stays off the copy
+* whose VVAR is judged. The pass gate hold does not reach the VTAIL loop.
+* Every path from the replica back to VTAIL passes MN_SINK's gate, so
+* holding difference kills the loop and keeps VTAIL's own load.
+* chold_vtail starts open and is set to 1 F for the dead run only.
+chold_vtail  xbias_dead.difference 0 0
+* Positive current is pushed into VTAIL.
+iprobe_vtail 0 vtail_dead dc 0 ac 0
++            pwl(0 0 {t1} 0 {t1+tedge} {tail_step} {t2} {tail_step} {t2+tedge} 0)
+
+.save v(vvar) v(vvar_dead) v(vtail_dead)
 
 .control
 set num_threads=1
@@ -97,7 +109,7 @@ echo "phase_margin_deg = $&phase_margin_deg"
 * percent of the peak. Rings count the final value's crossings after the
 * peak and before the last sample outside 1 mV, where settling ends.
 tran 20p $&tstop
-linearize v(vvar)
+linearize v(vvar) v(vtail_dead)
 let vout  = v(vvar)
 let count = length(time)
 let edges = vector(5)
@@ -163,6 +175,49 @@ echo "vvar_settle_ns = $&vvar_settle_ns"
 echo "vvar_load_mv = $&vvar_load_mv"
 echo "vvar_push_mv = $&vvar_push_mv"
 echo "vvar_push_settle_ns = $&vvar_push_settle_ns"
+
+* ---- VTAIL step ------------------------------------------------------
+* Overshoot is the largest excursion past the final value after either
+* edge, in percent of the change between the mean of the last 20 ns
+* before the edge and the mean of the last 20 ns of its window.
+let vtail    = v(vtail_dead)
+let before   = (time gt t1 - 20n) * (time le t1)
+let high     = (time gt t2 - 20n) * (time le t2)
+let low      = (time gt t3 - 20n) * (time le t3)
+let start    = mean(vtail * before) / mean(before)
+let raised   = mean(vtail * high) / mean(high)
+let lowered  = mean(vtail * low) / mean(low)
+let rising   = (time gt t1) * (time le t2)
+let falling  = (time gt t2) * (time le t3)
+let overs    = vector(2)
+let overs[0] = vecmax((vtail - raised) * rising) / (raised - start)
+let overs[1] = vecmax((lowered - vtail) * falling) / (raised - lowered)
+let vtail_overshoot_pct = 100 * vecmax(overs)
+echo "vtail_overshoot_pct = $&vtail_overshoot_pct"
+
+* ---- VTAIL loop gain -------------------------------------------------
+* The VVAR probe shares xbias_dead, so it is silenced for both runs.
+alter iprobe_dead acmag = 0
+alter iprobe_vtail acmag = 1
+ac dec 100 1k 10g
+set closed = $curplot
+alter chold_vtail = 1
+ac dec 100 1k 10g
+let loop  = v(vtail_dead) / {$closed}.v(vtail_dead) - 1
+let gain  = mag(loop)
+let phase = cph(loop) * 180 / pi
+let vtail_loop_gain_db = db(gain[0])
+let index = 1
+while gain[index] >= 1
+  let index = index + 1
+end
+let ratio = ln(gain[index-1]) / ln(gain[index-1] / gain[index])
+let unity = exp(ln(real(frequency[index-1])) + ratio * ln(real(frequency[index] / frequency[index-1])))
+let vtail_unity_gain_mhz   = unity / 1e6
+let vtail_phase_margin_deg = 180 + phase[index-1] + ratio * (phase[index] - phase[index-1])
+echo "vtail_loop_gain_db = $&vtail_loop_gain_db"
+echo "vtail_unity_gain_mhz = $&vtail_unity_gain_mhz"
+echo "vtail_phase_margin_deg = $&vtail_phase_margin_deg"
 .endc
 
 .end
