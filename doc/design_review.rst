@@ -157,8 +157,8 @@ as R12 and R13 before the circuits were built.
 Two later rounds worked cases through the landed first cut and the revised plan. The table below covers the
 findings on the core and its bias. The tuning-network findings (R20 to R23, R25, R29, R30) come with the
 tuning network and are not listed here. Figures are from the schematic netlists (core_ac, core_vi,
-core_noise, core_modes and bias_start at tt, slow_cold and fast_hot, sign-off run on a clean clone at
-commit "Bias: loop reference widened 1.5 %"); none comes from the model or an extracted layout.
+core_noise, core_modes, bias_start, bias_loop and osc at tt, slow_cold and fast_hot, `signoff sim` runs of
+commit "Bias: one-shot VTAIL preset"); none comes from the model or an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -173,16 +173,20 @@ commit "Bias: loop reference widened 1.5 %"); none comes from the model or an ex
      - the VTAIL kick stalls at slow_cold and its release waits for the replica loop; the tank is full
        only about 31 ns after EN
      - high
-     - not fixed: a one-shot preset from a master matched in V_DS met 6 ns for VTAIL on bias_start but
-       its EN-high operating point did not converge at slow_cold or fast_hot (doc/failures.md, section 4)
-     - rows ``bias_vtail_settle`` (9.6 to 19.2 ns), ``startup`` and ``main_corners`` at slow_cold,
-       listed as pending
+     - a one-shot preset (3.7 to 6.1 ns after EN) closes a cascoded master of tail fingers as a diode on
+       VTAIL with a 2 mA feed; the loop takes over at its end. The PRE delay and the one-shot are timed
+       by rppd resistors, so the EN-high operating point converges at every corner (doc/failures.md,
+       section 4)
+     - rows ``startup`` and ``main_corners`` at every corner (osc: t90 13.7, 16.8 and 12.8 ns at tt,
+       slow_cold and fast_hot; the ``vce_peak`` run at slow_cold 1.26 V prints 15.5 ns, judged by no
+       row); ``bias_vtail_settle`` (5.3 to 8.3 ns against 6 ns, pending),
+       ``bias_tail_overshoot`` (2.4 to 5.0 %), ``bias_vtail_phase_margin`` (69 to 70 degrees)
    * - R24
      - the core's noise factor is about twice its budget
      - high
      - tail filter (10 pF MIM with 3 ohm at each tail's drain, 0.5 nH choke to the emitter), 13 followers,
        I0 raised to 37.5 mA at tt
-     - row ``core_noise`` (core_noise: −113.66, −114.43 and −112.64 dBc/Hz)
+     - row ``core_noise`` (core_noise: −113.71, −114.34 and −112.80 dBc/Hz)
    * - R26
      - the replica npn13G2 stops the time step in mismatch samples, and with the new core also at tt
      - high
@@ -194,19 +198,23 @@ commit "Bias: loop reference widened 1.5 %"); none comes from the model or an ex
    * - R27
      - reference filters charged from their reference currents hold start-up back
      - high
-     - not built with the preset (R19); a filter held by an IREF kept alive while EN is low needed no
-       charging in the attempt
-     - listed as pending with R19
+     - one filter (1.2 Mohm rhigh in 16 pieces, 9.6 pF) on IREF feeds both the V_x sink and the loop
+       reference; IREF stays on its diode while EN is low, so the capacitor is charged before EN, and a
+       switch shorts the resistor until PRE falls
+     - rows ``bias_reference_settle`` (0 ns: never outside 2 %) and ``filter_release_step`` (the tank
+       amplitude across the PRE edge at slow_cold and fast_hot)
    * - R28
      - the core's budget is out of reach with the base feed and I0 alone
      - high
      - the tail filter as the baseline; Re Z won back with the core's own sizes
-     - rows ``core_port_resistance`` (−5.13, −4.73 and −5.29 ohm) and ``core_noise``
+     - rows ``core_port_resistance`` (−5.11, −4.72 and −5.27 ohm) and ``core_noise``
    * - R31
      - a diode-connected master lands the tails 24 % short at slow_cold
      - high
-     - not built (R19); the attempt held the master's drain at the tails' V_DS with a cascode
-     - listed as pending with R19
+     - the master is cascoded, with the cascode gate one V_GS above the replica emitter, so its drain is
+       at the tails' V_DS; the tails still end the preset at 87 to 105 % of their final current, because
+       the level copy drifts 35 mV at fast_hot and VB is still recovering
+     - rows ``bias_tail1_preset`` and ``bias_tail2_preset`` (98 to 102 %, pending)
    * - R32
      - the chokes and the tail filter form a second series loop that the core drives
      - high

@@ -25,8 +25,8 @@ chokes `spice/srvco_choke.spice` and estimated wire loads.
 
 | cell | content |
 |---|---|
-| srvco_core | two followers of 12 × npn13G2 (Nx = 10), 5.2 ohm rsil loads tapped 2.6 ohm below VCC, 7.3 pF cross-coupling, 3 limiter diodes a side, 2000 µm NMOS tails whose drains (D1, D2) carry a 10 pF MIM with 3 ohm of damping to VSS |
-| srvco_bias | IREF mirror with enable; VTAIL from a replica-sensing loop (an npn13G2 follower on VB, through a base filter and a 10 ohm emitter resistor that copy the core's DC drops, feeding a replica master at the core's emitter level, its collector on a wide PMOS mirror that keeps it out of saturation); VB = VCC − V_x; VVAR follower loop; PRE delay |
+| srvco_core | two followers of 13 × npn13G2 (Nx = 10), 5.3 ohm rsil loads tapped 2.9 ohm below VCC, 8.4 pF cross-coupling, 3 limiter diodes a side, 2000 µm NMOS tails whose drains (D1, D2) carry a 10 pF MIM with 3.3 ohm of damping to VSS |
+| srvco_bias | IREF mirror with enable (IREF stays on its diode while EN is low); VTAIL from a replica-sensing loop (an npn13G2 follower on VB, through a base filter and a 10 ohm emitter resistor that copy the core's DC drops, feeding a replica master at the core's emitter level, its collector on a wide PMOS mirror that keeps it out of saturation) with a one-shot preset at EN from a cascoded master of tail fingers; the V_x sink and the loop reference fed from one RC-filtered IREF, whose resistor is shorted until PRE; VB = VCC − V_x; VVAR follower loop; resistor-timed PRE delay |
 | srvco_bank | binary bank of 120 fF cap_cmim units (2 and 4 a side) with sg13_lv switches, inverter-pair drivers and off plates held at VVAR |
 | srvco_var | per side a cap_rfcmim block and two sg13_lv PMOS varactors in series, biased from VSS to VTUNE through segmented rppd |
 | srvco_buf | per side 2 × npn13G2 followers fed through a capacitive tap, 320 µm NMOS sinks on VTAIL |

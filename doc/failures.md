@@ -176,6 +176,14 @@ over after the preset, because the replica's collector node still lagged and the
 100 µA with a 4x sink the overshoot is 2.4 to 5.0 %. An L = 0.2 µm collector mirror settled faster
 (3.9 to 6.6 ns) but spread the final tail current over 43.3 to 46.5 mA and was not kept.
 
+Three variants of the kept cut were run on bias_start and not taken. A 4x V_x sink with an 8 ohm rsil
+in parallel with R_X during the preset made the one-shot edge slow (the switches' gates) and kicked the
+filtered IREF by 2 %, so VB settled later (10.9 to 17.3 ns). A fast cascode turn-off at the end of the
+preset traded the kept cut's 20 mV dip of VTAIL (the master still conducted after its feed had stopped)
+for a 10 mV rise, and the tails then went 12 to 18 % over. A sink returning the level device's current
+to the replica emitter did not help either, because during the preset VB is still 35 mV low, so the
+replica and the loop's difference node sit below their final values whatever the level current.
+
 Still missed: VTAIL at slow_cold (8.3 ns), because the preset ends with the tails at 87 % and the
 100 µA pull-up finishes the step; the tail current at the end of the preset (87 to 105 % against
 ±2 %), because the level device's copy of the replica emitter is 35 mV low at fast_hot and the preset
