@@ -29,15 +29,17 @@ xrl   outp outn 0 rsil w=1e-6 l=13e-6
 xclp  outp 0 cparasitic c=20f
 xcln  outn 0 cparasitic c=20f
 
-* start-up seed: the load's thermal noise, sqrt(4kT/100) over 500 GHz
-iseed 0 outp dc 0 trrandom(2 1p 0 9.1u 0)
+* start-up seed
+* A single kick starts the tank. The osc bench starts from noise instead,
+* whose 1 ps steps would set this 82 ns run's length.
+iseed 0 outp pwl(0 0 6n 0 6.02n 100u 6.07n 100u 6.09n 0)
 
 .csparam vdd = {vdd}
 .save v(xdut.pre) @l.xdut.xind.l1[i]
 
 .control
 set num_threads=1
-tran 1p 92n 0 2p
+tran 1p 82n 0 4p
 let itank = @l.xdut.xind.l1[i]
 let pre   = v(xdut.pre)
 let last  = length(time) - 1

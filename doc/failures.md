@@ -163,8 +163,15 @@ PRE delay's ramp node was charged by a 1 µm PMOS current source, so in DC it wa
 at zero current, and once PRE also gated the filter short, that node sat inside the tail loop's
 reference path. Removing the preset, the one-shot or the PRE-gated short each let core_ac converge at
 slow_cold, and gmin = 1e-10 did too. Fix: the ramp and the one-shot are charged through rppd resistors,
-so every timing node is fixed in the DC solution (core_ac, core_vi, core_modes, bias_loop, bias_start
-converge at all three corners with default options).
+so every timing node is fixed in the DC solution. The first clean-clone sign-off run then showed two
+transient fallbacks in core_noise's swept port current at slow_cold. Bisection on that deck: the filter
+short gated from the PRE port was the cause; with its gate on VSS, on delay_a (the same logic level one
+stage earlier, driven only inside srvco_bias) or with no short it converged, while walking the port
+current to each point in four steps did not help. The short is now gated from delay_a, and core_ac,
+core_vi, core_noise, core_modes, bias_loop and bias_start converge at all three corners with default
+options. Without the short the EN step of the sinks' drains kicks the filtered IREF through their gate
+capacitance, which leaves the tails 1 to 2.4 % high 150 ns after EN and recovers only with the line's
+11.5 µs (bias_start); a 4 or 20 µm PMOS short gated from delay_b did not drain it.
 
 The master (116 µm of tail fingers) is closed as a diode through a 200 µm cascode whose gate sits one
 V_GS above the replica emitter, so its drain is at the tails' V_DS. A pass switch between a separate
