@@ -438,7 +438,16 @@ m=1
 }
 C {lab_pin.sym} 1920 2170 0 0 {name=l109 sig_type=std_logic lab=filter_15}
 C {lab_pin.sym} 1920 2230 0 0 {name=l110 sig_type=std_logic lab=iref_quiet}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2340 0 0 {name=MN_FILTER_SHORT
+C {sg13g2_pr/cap_cmim.sym} 1920 2340 0 0 {name=C_FILTER
+model=cap_cmim
+w=80u
+l=80u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1920 2310 0 0 {name=l111 sig_type=std_logic lab=iref_quiet}
+C {lab_pin.sym} 1920 2370 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {9.6 pF, 14 kHz with the line: IREF noise at 1 MHz down 37 dB on both references} 2070 2320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2480 0 0 {name=MN_FILTER_SHORT
 l=0.13u
 w=2u
 ng=1
@@ -446,20 +455,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1940 2310 0 1 {name=l111 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1900 2340 0 0 {name=l112 sig_type=std_logic lab=delay_a}
-C {lab_pin.sym} 1940 2370 0 1 {name=l113 sig_type=std_logic lab=iref_quiet}
-C {lab_pin.sym} 1940 2340 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {shorts the line until PRE falls, so the EN kick of the sink gates is drained; gated from delay_a, the same level as PRE: gated from the PRE port, it stopped the DC solution of core_noise at slow_cold} 2070 2320 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 2480 0 0 {name=C_FILTER
-model=cap_cmim
-w=80u
-l=80u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1920 2450 0 0 {name=l115 sig_type=std_logic lab=iref_quiet}
-C {lab_pin.sym} 1920 2510 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {9.6 pF, 14 kHz with the line: IREF noise at 1 MHz down 37 dB on both references} 2070 2460 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1940 2450 0 1 {name=l113 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1900 2480 0 0 {name=l114 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1940 2510 0 1 {name=l115 sig_type=std_logic lab=iref_quiet}
+C {lab_pin.sym} 1940 2480 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {shorts the line until PRE falls; IREF is alive while disabled, so the capacitor is already charged at EN} 2070 2460 0 0 0.25 0.25 {}
 T {One-shot preset} 2700 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2820 100 0 0 {name=R_SHOT
 w=0.5u

@@ -165,13 +165,19 @@ reference path. Removing the preset, the one-shot or the PRE-gated short each le
 slow_cold, and gmin = 1e-10 did too. Fix: the ramp and the one-shot are charged through rppd resistors,
 so every timing node is fixed in the DC solution. The first clean-clone sign-off run then showed two
 transient fallbacks in core_noise's swept port current at slow_cold. Bisection on that deck: the filter
-short gated from the PRE port was the cause; with its gate on VSS, on delay_a (the same logic level one
+short gated from the PRE port was involved; with its gate on VSS, on delay_a (the same logic level one
 stage earlier, driven only inside srvco_bias) or with no short it converged, while walking the port
-current to each point in four steps did not help. The short is now gated from delay_a, and core_ac,
-core_vi, core_noise, core_modes, bias_loop and bias_start converge at all three corners with default
-options. Without the short the EN step of the sinks' drains kicks the filtered IREF through their gate
-capacitance, which leaves the tails 1 to 2.4 % high 150 ns after EN and recovers only with the line's
-11.5 µs (bias_start); a 4 or 20 µm PMOS short gated from delay_b did not drain it.
+current to each point in four steps did not help. Gated from delay_a, the short let core_ac, core_vi,
+core_noise, core_modes, bias_loop and bias_start converge at every corner, but the next clean-clone run
+lost push's EN-high operating point at slow_cold (transient fallback, then no oscillation), and with no
+short push failed there the same way. A 4 or 20 µm PMOS short gated from delay_b converged in
+core_noise at slow_cold but not at fast_hot. Without any short the EN step of the sinks' drains
+couples into the filtered IREF through their gate capacitance and leaves the tails 1 to 2.4 % above
+their DC value 150 ns after EN, recovering only with the line's 11.5 µs (bias_start). The short gated
+from PRE is kept: every bench converges with default options except core_noise at slow_cold, where 2
+of the 32 swept points take ngspice's transient fallback. The figure there is −114.34 dBc/Hz, equal to
+within 0.01 dB to that of the variants that converged, and the sign-off prints a note for it. Not
+fixed.
 
 The master (116 µm of tail fingers) is closed as a diode through a 200 µm cascode whose gate sits one
 V_GS above the replica emitter, so its drain is at the tails' V_DS. A pass switch between a separate
