@@ -157,8 +157,9 @@ as R12 and R13 before the circuits were built.
 Two later rounds worked cases through the landed first cut and the revised plan. The table below covers the
 findings on the core and its bias. The tuning-network findings (R20 to R23, R25, R29, R30) come with the
 tuning network and are not listed here. Figures are from the schematic netlists (core_ac, core_vi,
-core_noise, core_modes, bias_start, bias_loop and osc at tt, slow_cold and fast_hot, `signoff sim` runs of
-commit "Bias: one-shot VTAIL preset"); none comes from the model or an extracted layout.
+core_noise, core_modes, bias_start, bias_loop, filter_release and osc at tt, slow_cold and fast_hot,
+sign-off run on a clean clone at commit "Bias: filter short back on PRE"); none comes from the model or
+an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -179,8 +180,8 @@ commit "Bias: one-shot VTAIL preset"); none comes from the model or an extracted
        section 4)
      - rows ``startup`` and ``main_corners`` at every corner (osc: t90 13.7, 16.8 and 12.8 ns at tt,
        slow_cold and fast_hot; the ``vce_peak`` run at slow_cold 1.26 V prints 15.5 ns, judged by no
-       row); ``bias_vtail_settle`` (5.3 to 8.3 ns against 6 ns, pending),
-       ``bias_tail_overshoot`` (2.4 to 5.0 %), ``bias_vtail_phase_margin`` (69 to 70 degrees)
+       row); ``bias_vtail_settle`` (5.29 to 8.31 ns against 6 ns, pending at slow_cold),
+       ``bias_tail_overshoot`` (2.4 to 5.0 %), ``bias_vtail_phase_margin`` (69.1 to 70.1 degrees)
    * - R24
      - the core's noise factor is about twice its budget
      - high

@@ -49,32 +49,33 @@ The macro's pins are listed below.
 ## 3. Results
 
 The table below gives the figures of the whole circuit from the sign-off run of the schematic netlists
-(`.ci/run` on a clean clone at commit "Bias: loop reference widened 1.5 %", every block as transistors, no
-extracted layout). Nothing here comes from the model, which is not built yet.
+(`.ci/run` on a clean clone at commit "Bias: filter short back on PRE", every block as transistors, no
+extracted layout, wall time 1482 s). Nothing here comes from the model, which is not built yet.
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 10.039 | | | 9.6 to 10.4 at tt, met |
-| tank-current amplitude (mA) | 36.0 | refused | 35.4 | at least 20, open at slow_cold |
-| output swing (mVpp differential) | 543 | refused | 545 | at least 300, open at slow_cold |
-| enable to 90 % of final amplitude (ns) | 17.3 | refused | 14.6 | at most 20, open at slow_cold |
-| limiter-diode peak current, one side, last 10 ns (mA) | 21.4 | 20.6 | 20.9 | printed |
-| peak V_CE of any npn13G2 at 1.26 V (V) | 1.01 | 1.06 | 0.91 | at most 1.5, met |
-| DC power (mW) | 128.2 | | | at most 140 at tt, met |
-| lowest frequency at the tune ends (GHz) | 9.10 | 8.90 | 9.32 | at most 9.6, met |
+| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 10.044 | | | 9.6 to 10.4 at tt, met |
+| tank-current amplitude (mA) | 36.8 | 35.8 | 36.7 | at least 20, met |
+| output swing (mVpp differential) | 555 | 508 | 563 | at least 300, met |
+| enable to 90 % of final amplitude (ns) | 13.7 | 16.8 | 12.8 | at most 20, met |
+| limiter-diode peak current, one side, last 10 ns (mA) | 21.0 | 20.3 | 19.9 | printed |
+| peak V_CE of any npn13G2 at 1.26 V (V) | 1.01 | 1.07 | 0.92 | at most 1.5, met |
+| DC power (mW) | 127.6 | | | at most 140 at tt, met |
+| lowest frequency at the tune ends (GHz) | 9.10 | 8.90 | 9.33 | at most 9.6, met |
 | highest frequency at the tune ends (GHz) | 10.94 | 10.72 | 11.17 | at least 10.4, met |
-| least overlap of adjacent bands (MHz) | 256 | 113 | 382 | at least 0, met |
-| supply pushing, bands 00 and 11 (MHz/V) | 76.9 | 87.1 | 67.9 | at most 100, met |
-| supply pushing after a 10 mV step, printed (MHz/V) | 869 | 602 | 712 | none |
+| least overlap of adjacent bands (MHz) | 255 | 115 | 377 | at least 0, met |
+| supply pushing, bands 00 and 11 (MHz/V) | 85.2 | 85.5 | 84.5 | at most 100, met |
+| supply pushing after a 10 mV step, printed (MHz/V) | 899 | 611 | 728 | none |
 
-"Refused" means that the measurement code found no settled oscillation in the last 10 ns of the run, so
-the bench gave no figure. At slow_cold the first cut's bias still settles VTAIL and VB 19.2 and 27.6 ns
-after EN, and the tank envelope moves 9.9 % over the last 10 ns. The slow_cold corner at 1.26 V (run for the
-V_CE row) gives 34.6 mA, 511 mVpp and a t90 of 21.5 ns. All 10 fixed-seed mismatch samples at tt finish,
-with 33.0 to 38.4 mA and 498 to 578 mVpp, so both mismatch rows are met. The dynamic pushing is the
-varactor's megohm nodes seeing a fast supply step through the X/Y common mode. Phase noise, interior
-coverage and the model's agreement wait for the model. The coverage and swing rows bind on the extracted
-layout, which is not drawn yet, and the schematic figures above stand in until then.
+The slow_cold corner at 1.26 V (run for the V_CE row) gives 35.2 mA, 520 mVpp and a t90 of
+15.5 ns. All 10 fixed-seed mismatch samples at tt finish, with 31.5 to 37.8 mA and 471 to
+568 mVpp, so both mismatch rows are met. Across the fall of PRE, which opens the reference filter's short
+and releases the varactor precharge (45.4 and 68.6 ns after EN at fast_hot and slow_cold), the tank
+amplitude moves by 0.25 and 0.09 % (filter_release, started by a single kick instead of noise). The
+dynamic pushing is the varactor's megohm nodes seeing a fast supply step through the X/Y common mode. Phase noise, interior coverage and the
+model's agreement wait for the model. The coverage and swing rows bind on the extracted layout, which is
+not drawn yet, and the schematic figures above stand in until then. IREF stays on its diode while the
+macro is disabled, which keeps the reference filter charged before EN.
 
 ## 4. Block benches
 
@@ -83,20 +84,26 @@ Each leaf has its own bench in `benches/`, whose figures are the project's own r
 
 | bench | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|---|
-| core_ac | Re Z of the core port at 10 GHz (ohm) | −5.13 | −4.73 | −5.29 | at most −4.6, met |
-| core_ac | collector current of one side (mA) | 43.8 | 43.4 | 44.2 | 42.5 to 47.5, met |
-| core_ac | port noise at the operating point (nV/√Hz) | 0.432 | 0.378 | 0.488 | printed |
-| core_vi | amplitude cancelling 3.45 ohm (mA) | 37.7 | 36.1 | 37.8 | 36 to 38 at tt, 30 to 40, met |
-| core_vi | limiter-diode peak current (mA) | 20.4 | 19.0 | 20.2 | at least 2, met |
-| core_vi | follower emitter at the trough (V) | 0.27 | 0.156 | 0.40 | at least 0.15, met |
-| core_vi | tail current at the trough (% of DC) | 92.8 | 90.7 | 93.5 | at least 90, met |
-| core_vi | V_CE,min and V_BC,max of a follower (V) | 0.34, 0.51 | 0.46, 0.46 | 0.23, 0.55 | printed |
-| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.66 | −114.43 | −112.64 | at most −112.5, met |
+| core_ac | Re Z of the core port at 10 GHz (ohm) | −5.11 | −4.72 | −5.27 | at most −4.6, met |
+| core_ac | collector current of one side (mA) | 43.2 | 42.9 | 43.6 | 42.5 to 47.5, met |
+| core_ac | port noise at the operating point (nV/√Hz) | 0.431 | 0.378 | 0.486 | printed |
+| core_vi | amplitude cancelling 3.45 ohm (mA) | 37.9 | 35.7 | 38.4 | 36 to 38 at tt, 30 to 40, met |
+| core_vi | limiter-diode peak current (mA) | 19.5 | 18.5 | 18.9 | at least 2, met |
+| core_vi | follower emitter at the trough (V) | 0.271 | 0.158 | 0.404 | at least 0.15, met |
+| core_vi | tail current at the trough (% of DC) | 92.8 | 91.0 | 93.4 | at least 90, met |
+| core_vi | V_CE,min and V_BC,max of a follower (V) | 0.34, 0.52 | 0.46, 0.45 | 0.22, 0.56 | printed |
+| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.71 | −114.34 | −112.80 | at most −112.5, met |
 | core_modes | ring ratio of the kicked core with its chokes and no tank | < 1e-6 | < 1e-6 | < 1e-6 | at most 0.01, met |
-| bias_start | VTAIL settling after EN (ns) | 11.4 | 19.2 | 9.6 | at most 6, open |
-| bias_start | VB settling after EN (ns) | 16.9 | 27.6 | 14.4 | at most 6, open |
-| bias_start | precharge release after EN (ns) | 49.1 | 59.2 | 41.8 | 40 to 80, met |
-| bias_loop | VVAR loop phase margin (degrees) | 60.0 | 71.8 | 79.5 | at least 45, met |
+| bias_start | VTAIL settling after EN (ns) | 5.99 | 8.31 | 5.29 | at most 6, open at slow_cold |
+| bias_start | VB settling after EN (ns) | 11.9 | 14.1 | 11.3 | at most 6, open |
+| bias_start | filtered IREF settling after EN (ns) | 0 | 0 | 0 | at most 6, met |
+| bias_start | end of the VTAIL preset after EN (ns) | 4.7 | 6.1 | 3.7 | 4 to 5, open |
+| bias_start | tail current at the end of the preset (% of final) | 95.9 | 86.7 | 104.8 | 98 to 102, open |
+| bias_start | tail current overshoot (%) | 4.7 | 2.4 | 5.0 | at most 5, met |
+| bias_start | precharge release after EN (ns) | 54.1 | 67.8 | 44.4 | 40 to 80, met |
+| bias_start | bias cell supply current (mA) | 3.42 | 3.33 | 3.51 | at most 4 at tt, met |
+| bias_loop | VVAR loop phase margin (degrees) | 60.7 | 71.0 | 83.6 | at least 45, met |
+| bias_loop | VTAIL loop phase margin (degrees) | 69.1 | 70.1 | 69.3 | at least 45, met |
 | bank | bit 0 and bit 1 steps (fF) | 35.4, 71.0 | 41.2, 82.7 | 29.8, 59.8 | at least 28 and 56, met |
 | bank | series resistance at code 11 (ohm) | 0.21 | 0.21 | 0.24 | at most 0.3, met |
 | bank | largest oxide voltage at ±0.8 V (V) | 1.20 | 1.14 | 1.26 | at most 1.32, met |
@@ -105,8 +112,15 @@ Each leaf has its own bench in `benches/`, whose figures are the project's own r
 
 The core_noise bench sweeps a DC port current over a full cycle of I0·sinθ in 32 steps, weights the port's
 .noise at 10 GHz by cos²θ, and takes I0 from the describing function at the tank loss it measures itself
-(3.46, 3.44 and 3.47 ohm with the bank, varactor and buffer). Loads give 54 to 56 % of the weighted noise,
-followers 32 to 40 %, base feeds 8 %, tails under 1 %.
+(3.46, 3.44 and 3.47 ohm with the bank, varactor and buffer). Loads give 50 to 56 % of the weighted noise,
+followers 33 to 41 %, base feeds 7 to 8 %, tails under 1 %. At slow_cold, 2 of the 32 points reach
+their operating point only through ngspice's transient fallback, and the sign-off prints a note for it
+(doc/failures.md, section 4).
+
+The bias presets VTAIL for a one-shot after EN from a cascoded master of tail fingers, and the replica
+loop takes over at its end. The whole circuit starts within the 20 ns row at every corner with it, while
+VTAIL at slow_cold, VB at every corner, the one-shot's length and the tails' current at its end
+still miss their own rows (doc/failures.md, section 4).
 
 ## 5. Sign-off
 
