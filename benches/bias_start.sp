@@ -101,39 +101,12 @@ let tail_err = abs(v(vtail) - vtail_end) / vtail_end
 let vx_err   = abs(v(vb) - vb_end) / vx_end
 let vvar_err = abs(v(vvar) - vvar_end) / vvar_end
 let quiet_err = abs(v(xbias.iref_quiet) - v(xbias.iref_quiet)[last]) / v(xbias.iref_quiet)[last]
+let sample = vector(length(time))
 let settle = vector(4)
-let index = last
-while index > 0
-  if tail_err[index] > 0.02
-    break
-  end
-  let index = index - 1
-end
-let settle[0] = time[index]
-let index = last
-while index > 0
-  if vx_err[index] > 0.02
-    break
-  end
-  let index = index - 1
-end
-let settle[1] = time[index]
-let index = last
-while index > 0
-  if vvar_err[index] > 0.02
-    break
-  end
-  let index = index - 1
-end
-let settle[2] = time[index]
-let index = last
-while index > 0
-  if quiet_err[index] > 0.02
-    break
-  end
-  let index = index - 1
-end
-let settle[3] = time[index]
+let settle[0] = time[vecmax((tail_err gt 0.02) * sample)]
+let settle[1] = time[vecmax((vx_err gt 0.02) * sample)]
+let settle[2] = time[vecmax((vvar_err gt 0.02) * sample)]
+let settle[3] = time[vecmax((quiet_err gt 0.02) * sample)]
 
 * A node that never leaves its band counts as settled at the EN edge.
 let index = 0

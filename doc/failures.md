@@ -147,7 +147,9 @@ series with the 20 pF doubled to 44 ohm, giving 60.0, 71.7 and 79.5 degrees (bia
 39.5 ns. Fix: a 24 µm VB sink with a 32 ohm R_X, and 1 pF in the delay.
 
 **Bias preset and reference filters.** Three attempts on the bias_start bench (tt, slow_cold, fast_hot)
-were not taken, and the fourth is in the tree:
+were not taken, and the fourth is in the tree. The first three rows come from scratch runs of the
+bias_start deck, the kept cut's row from the clean-clone sign-off run of commit "Bias: filter short back
+on PRE"; all are schematic:
 
 | attempt | VTAIL settling (ns) | VB settling (ns) | tail at the end of the preset (%) | overshoot (%) |
 |---|---|---|---|---|
@@ -170,7 +172,8 @@ stage earlier, driven only inside srvco_bias) or with no short it converged, whi
 current to each point in four steps did not help. Gated from delay_a, the short let core_ac, core_vi,
 core_noise, core_modes, bias_loop and bias_start converge at every corner, but the next clean-clone run
 lost push's EN-high operating point at slow_cold (transient fallback, then no oscillation), and with no
-short push failed there the same way. A 4 or 20 µm PMOS short gated from delay_b converged in
+short push's operating point at slow_cold also went to the transient fallback (signoff sim, stopped
+before its figures). A 4 or 20 µm PMOS short gated from delay_b converged in
 core_noise at slow_cold but not at fast_hot. Without any short the EN step of the sinks' drains
 couples into the filtered IREF through their gate capacitance and leaves the tails 1 to 2.4 % above
 their DC value 150 ns after EN, recovering only with the line's 11.5 µs (bias_start). The short gated
@@ -204,10 +207,10 @@ ends while VB is still recovering; the one-shot length (3.7 to 6.1 ns against 4 
 6 ns in every attempt. At turn-on each collector falls by R_L/2·I_C ≈ 0.23 V and pulls its opposite
 base down through the 8.4 pF C_C, so the bases draw about 4 pC from VB through R_X (32 ohm). VB sags
 by 40 to 70 mV and recovers with R_X·(C_VB + 2 C_C) ≈ 0.9 ns, which needs about 8 ns to come within
-0.64 mV (2 % of V_x). The levers are a lower R_X with a larger sink, or a VB driver of lower impedance
+0.64 mV (2 % of V_x). After the preset VB also follows the tail current while the loop settles. The levers are a lower R_X with a larger sink, or a VB driver of lower impedance
 during the preset. The whole circuit starts in time at every corner with this bias: t90 is 13.7, 16.8
-and 12.8 ns at tt, slow_cold and fast_hot, and 15.5 ns at slow_cold 1.26 V (scratch osc runs of the
-committed netlists, schematic).
+and 12.8 ns at tt, slow_cold and fast_hot, and 15.5 ns at slow_cold 1.26 V (osc, same sign-off run,
+schematic).
 
 **A 30 µm single-finger PMOS gave a sixth of its current.** MP_TAIL drawn as w = 30 µm with ng = 1
 carried 52 µA where 300 µA was expected from its 40 µm, four-finger diode (operating point, tt). With
@@ -222,6 +225,12 @@ guards it.
 
 **Repeated breakpoints refused.** ngspice writes some time points twice, which the reader refused as
 time not increasing. Fix: a repeated point is merged, and time running backwards still fails.
+
+**A whole-circuit run past PRE took 16 minutes.** The first filter_release bench copied osc's start-up
+seed, a random current that changes every 1 ps, so the 92 ns run could never take a longer time step
+and ran last in the sign-off, which then took 2198 s against CI's 30 minutes (clean-clone run of commit
+"filter_release: tank amplitude across the PRE edge"). Fix: a single 100 µA kick 6 ns after EN starts
+the tank, the run stops at 82 ns with 4 ps steps, and both corners take about 3.5 minutes.
 
 **Measure output read as figures.** `meas` prints its own `name = value` lines, which the sign-off read as
 figures of the bench. Fix: every bench computes with `let` and prints only its own figures.
