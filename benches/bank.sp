@@ -12,9 +12,9 @@ srvco_bank bench
 .param vrest = 0.3
 .param start = 1n
 
-* VVAR from the bias cell, about 1 kohm of source
+* VVAR from the bias cell's plate reference, about 12 kohm of source
 vvar   vvarsrc 0 0.6
-rvvar  vvarsrc vvar 1k
+rvvar  vvarsrc vvar 12k
 
 * ---- code 00 ---------------------------------------------------------
 vcc00  vcc00  0  {vdd}
@@ -108,7 +108,8 @@ echo "r_code00_ohm = $&r00"
 tran 2p 3n
 define larger(p, q) (p + q + abs(p - q))/2
 * every thin-oxide MOS of one bit: gate to drain, source, bulk and drain-source
-define bitstress(vcc, b, bar, g, px, py) larger(larger(larger(abs(g - px), abs(g - py)), larger(abs(px - py), abs(g))), larger(larger(abs(bar - g), abs(vcc - g)), larger(larger(abs(b - bar), abs(vcc - bar)), larger(abs(vcc - b), larger(abs(bar), abs(b))))))
+* A plate hold's drain-source voltage is its plate voltage.
+define bitstress(vcc, b, bar, g, px, py) larger(larger(larger(larger(abs(g - px), abs(g - py)), larger(abs(px - py), abs(g))), larger(abs(px), abs(py))), larger(larger(abs(bar - g), abs(vcc - g)), larger(larger(abs(b - bar), abs(vcc - bar)), larger(abs(vcc - b), larger(abs(bar), abs(b))))))
 let s00 = larger(bitstress(v(vcc00), v(b1_00), v(xbank00.b1_bar), v(xbank00.gate1), v(xbank00.plate_x1), v(xbank00.plate_y1)), bitstress(v(vcc00), v(b0_00), v(xbank00.b0_bar), v(xbank00.gate0), v(xbank00.plate_x0), v(xbank00.plate_y0)))
 let s01 = larger(bitstress(v(vcc01), v(b1_01), v(xbank01.b1_bar), v(xbank01.gate1), v(xbank01.plate_x1), v(xbank01.plate_y1)), bitstress(v(vcc01), v(b0_01), v(xbank01.b0_bar), v(xbank01.gate0), v(xbank01.plate_x0), v(xbank01.plate_y0)))
 let s10 = larger(bitstress(v(vcc10), v(b1_10), v(xbank10.b1_bar), v(xbank10.gate1), v(xbank10.plate_x1), v(xbank10.plate_y1)), bitstress(v(vcc10), v(b0_10), v(xbank10.b0_bar), v(xbank10.gate0), v(xbank10.plate_x0), v(xbank10.plate_y0)))
@@ -121,6 +122,10 @@ tran 10p 0.9n
 let last = length(time) - 1
 let idle = 1e6*larger(larger(-i(vcc00)[last], -i(vcc01)[last]), larger(-i(vcc10)[last], -i(vcc11)[last]))
 echo "i_idle_ua = $&idle"
+
+* ---- on plates at code 11, lifted by the switches' gate current ------
+let onplate = 1e3*larger(larger(abs(v(xbank11.plate_x1)[last]), abs(v(xbank11.plate_y1)[last])), larger(abs(v(xbank11.plate_x0)[last]), abs(v(xbank11.plate_y0)[last])))
+echo "v_on_plate_mv = $&onplate"
 .endc
 
 .end

@@ -97,29 +97,32 @@ C {lab_pin.sym} 640 30 0 1 {name=lb1e sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 600 60 0 0 {name=lb1f sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 640 90 0 1 {name=lb1g sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 60 0 1 {name=lb1h sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 780 -60 0 0 {name=Rfeed_x1
-w=0.5e-6
-l=34e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -60 0 0 {name=Mhold_x1
+l=0.13u
+w=0.15u
+ng=1
 m=1
-}
-C {lab_pin.sym} 780 -90 0 1 {name=l23 sig_type=std_logic lab=bias1}
-C {lab_pin.sym} 780 -30 0 1 {name=l24 sig_type=std_logic lab=plate_x1}
-T {100k} 810 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 780 60 0 0 {name=Rfeed_y1
-w=0.5e-6
-l=34e-6
-model=rhigh
-body=VSS
+model=sg13_lv_nmos
 spiceprefix=X
-b=0
-m=1
 }
-C {lab_pin.sym} 780 30 0 1 {name=l25 sig_type=std_logic lab=bias1}
-C {lab_pin.sym} 780 90 0 1 {name=l26 sig_type=std_logic lab=plate_y1}
+C {lab_pin.sym} 820 -90 0 1 {name=lhx1d sig_type=std_logic lab=plate_x1}
+C {lab_pin.sym} 780 -60 0 0 {name=lhx1g sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 820 -30 0 1 {name=lhx1s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -60 0 1 {name=lhx1b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=Mhold_y1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 30 0 1 {name=lhy1d sig_type=std_logic lab=plate_y1}
+C {lab_pin.sym} 780 60 0 0 {name=lhy1g sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 820 90 0 1 {name=lhy1s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 60 0 1 {name=lhy1b sig_type=std_logic lab=VSS}
+T {Holds the plate at VSS while the switch is on, against the switch gate current (0.31 uA a plate at fast_hot).
+Minimum size, so its drain junction adds little to the plate and it leaks under 1 nA.} 580 150 0 0 0.2 0.2 {}
 T {bit 1 branch} 960 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=Mswitch1
 l=0.13u
@@ -307,28 +310,31 @@ C {lab_pin.sym} 640 530 0 1 {name=lb0e sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 600 560 0 0 {name=lb0f sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 640 590 0 1 {name=lb0g sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 560 0 1 {name=lb0h sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 780 440 0 0 {name=Rfeed_x0
-w=0.5e-6
-l=34e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=Mhold_x0
+l=0.13u
+w=0.15u
+ng=1
 m=1
-}
-C {lab_pin.sym} 780 410 0 1 {name=l77 sig_type=std_logic lab=bias0}
-C {lab_pin.sym} 780 470 0 1 {name=l78 sig_type=std_logic lab=plate_x0}
-C {sg13g2_pr/rhigh.sym} 780 560 0 0 {name=Rfeed_y0
-w=0.5e-6
-l=34e-6
-model=rhigh
-body=VSS
+model=sg13_lv_nmos
 spiceprefix=X
-b=0
-m=1
 }
-C {lab_pin.sym} 780 530 0 1 {name=l79 sig_type=std_logic lab=bias0}
-C {lab_pin.sym} 780 590 0 1 {name=l80 sig_type=std_logic lab=plate_y0}
+C {lab_pin.sym} 820 410 0 1 {name=lhx0d sig_type=std_logic lab=plate_x0}
+C {lab_pin.sym} 780 440 0 0 {name=lhx0g sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 820 470 0 1 {name=lhx0s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 440 0 1 {name=lhx0b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 560 0 0 {name=Mhold_y0
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 530 0 1 {name=lhy0d sig_type=std_logic lab=plate_y0}
+C {lab_pin.sym} 780 560 0 0 {name=lhy0g sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 820 590 0 1 {name=lhy0s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 560 0 1 {name=lhy0b sig_type=std_logic lab=VSS}
+T {holds as bit 1} 580 650 0 0 0.2 0.2 {}
 T {bit 0 branch} 960 330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=Mswitch0
 l=0.13u
@@ -417,3 +423,712 @@ C=8f
 spiceprefix=X}
 C {lab_pin.sym} 2140 410 0 1 {name=l111 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2140 470 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {bit 1 plate feeds} 580 -660 0 0 0.3 0.3 {}
+T {Each line is 16 pieces of 320 um minimum-width rhigh, so it stays above 10 Mohm at fast_hot (10.4) and reaches 24 Mohm at slow_cold.
+It is cut in pieces so that .noise sees its spread capacitance.} 1900 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -560 0 0 {name=Rfeed_x1_1
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 -590 0 1 {name=lfx1_1p sig_type=std_logic lab=bias1}
+C {lab_pin.sym} 600 -530 0 1 {name=lfx1_1m sig_type=std_logic lab=feed_x1_1}
+C {sg13g2_pr/rhigh.sym} 680 -560 0 0 {name=Rfeed_x1_2
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 680 -590 0 1 {name=lfx1_2p sig_type=std_logic lab=feed_x1_1}
+C {lab_pin.sym} 680 -530 0 1 {name=lfx1_2m sig_type=std_logic lab=feed_x1_2}
+C {sg13g2_pr/rhigh.sym} 760 -560 0 0 {name=Rfeed_x1_3
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 760 -590 0 1 {name=lfx1_3p sig_type=std_logic lab=feed_x1_2}
+C {lab_pin.sym} 760 -530 0 1 {name=lfx1_3m sig_type=std_logic lab=feed_x1_3}
+C {sg13g2_pr/rhigh.sym} 840 -560 0 0 {name=Rfeed_x1_4
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 840 -590 0 1 {name=lfx1_4p sig_type=std_logic lab=feed_x1_3}
+C {lab_pin.sym} 840 -530 0 1 {name=lfx1_4m sig_type=std_logic lab=feed_x1_4}
+C {sg13g2_pr/rhigh.sym} 920 -560 0 0 {name=Rfeed_x1_5
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 920 -590 0 1 {name=lfx1_5p sig_type=std_logic lab=feed_x1_4}
+C {lab_pin.sym} 920 -530 0 1 {name=lfx1_5m sig_type=std_logic lab=feed_x1_5}
+C {sg13g2_pr/rhigh.sym} 1000 -560 0 0 {name=Rfeed_x1_6
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 -590 0 1 {name=lfx1_6p sig_type=std_logic lab=feed_x1_5}
+C {lab_pin.sym} 1000 -530 0 1 {name=lfx1_6m sig_type=std_logic lab=feed_x1_6}
+C {sg13g2_pr/rhigh.sym} 1080 -560 0 0 {name=Rfeed_x1_7
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1080 -590 0 1 {name=lfx1_7p sig_type=std_logic lab=feed_x1_6}
+C {lab_pin.sym} 1080 -530 0 1 {name=lfx1_7m sig_type=std_logic lab=feed_x1_7}
+C {sg13g2_pr/rhigh.sym} 1160 -560 0 0 {name=Rfeed_x1_8
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1160 -590 0 1 {name=lfx1_8p sig_type=std_logic lab=feed_x1_7}
+C {lab_pin.sym} 1160 -530 0 1 {name=lfx1_8m sig_type=std_logic lab=feed_x1_8}
+C {sg13g2_pr/rhigh.sym} 1240 -560 0 0 {name=Rfeed_x1_9
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1240 -590 0 1 {name=lfx1_9p sig_type=std_logic lab=feed_x1_8}
+C {lab_pin.sym} 1240 -530 0 1 {name=lfx1_9m sig_type=std_logic lab=feed_x1_9}
+C {sg13g2_pr/rhigh.sym} 1320 -560 0 0 {name=Rfeed_x1_10
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1320 -590 0 1 {name=lfx1_10p sig_type=std_logic lab=feed_x1_9}
+C {lab_pin.sym} 1320 -530 0 1 {name=lfx1_10m sig_type=std_logic lab=feed_x1_10}
+C {sg13g2_pr/rhigh.sym} 1400 -560 0 0 {name=Rfeed_x1_11
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 -590 0 1 {name=lfx1_11p sig_type=std_logic lab=feed_x1_10}
+C {lab_pin.sym} 1400 -530 0 1 {name=lfx1_11m sig_type=std_logic lab=feed_x1_11}
+C {sg13g2_pr/rhigh.sym} 1480 -560 0 0 {name=Rfeed_x1_12
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1480 -590 0 1 {name=lfx1_12p sig_type=std_logic lab=feed_x1_11}
+C {lab_pin.sym} 1480 -530 0 1 {name=lfx1_12m sig_type=std_logic lab=feed_x1_12}
+C {sg13g2_pr/rhigh.sym} 1560 -560 0 0 {name=Rfeed_x1_13
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1560 -590 0 1 {name=lfx1_13p sig_type=std_logic lab=feed_x1_12}
+C {lab_pin.sym} 1560 -530 0 1 {name=lfx1_13m sig_type=std_logic lab=feed_x1_13}
+C {sg13g2_pr/rhigh.sym} 1640 -560 0 0 {name=Rfeed_x1_14
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1640 -590 0 1 {name=lfx1_14p sig_type=std_logic lab=feed_x1_13}
+C {lab_pin.sym} 1640 -530 0 1 {name=lfx1_14m sig_type=std_logic lab=feed_x1_14}
+C {sg13g2_pr/rhigh.sym} 1720 -560 0 0 {name=Rfeed_x1_15
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1720 -590 0 1 {name=lfx1_15p sig_type=std_logic lab=feed_x1_14}
+C {lab_pin.sym} 1720 -530 0 1 {name=lfx1_15m sig_type=std_logic lab=feed_x1_15}
+C {sg13g2_pr/rhigh.sym} 1800 -560 0 0 {name=Rfeed_x1_16
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1800 -590 0 1 {name=lfx1_16p sig_type=std_logic lab=feed_x1_15}
+C {lab_pin.sym} 1800 -530 0 1 {name=lfx1_16m sig_type=std_logic lab=plate_x1}
+C {sg13g2_pr/rhigh.sym} 600 -420 0 0 {name=Rfeed_y1_1
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 -450 0 1 {name=lfy1_1p sig_type=std_logic lab=bias1}
+C {lab_pin.sym} 600 -390 0 1 {name=lfy1_1m sig_type=std_logic lab=feed_y1_1}
+C {sg13g2_pr/rhigh.sym} 680 -420 0 0 {name=Rfeed_y1_2
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 680 -450 0 1 {name=lfy1_2p sig_type=std_logic lab=feed_y1_1}
+C {lab_pin.sym} 680 -390 0 1 {name=lfy1_2m sig_type=std_logic lab=feed_y1_2}
+C {sg13g2_pr/rhigh.sym} 760 -420 0 0 {name=Rfeed_y1_3
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 760 -450 0 1 {name=lfy1_3p sig_type=std_logic lab=feed_y1_2}
+C {lab_pin.sym} 760 -390 0 1 {name=lfy1_3m sig_type=std_logic lab=feed_y1_3}
+C {sg13g2_pr/rhigh.sym} 840 -420 0 0 {name=Rfeed_y1_4
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 840 -450 0 1 {name=lfy1_4p sig_type=std_logic lab=feed_y1_3}
+C {lab_pin.sym} 840 -390 0 1 {name=lfy1_4m sig_type=std_logic lab=feed_y1_4}
+C {sg13g2_pr/rhigh.sym} 920 -420 0 0 {name=Rfeed_y1_5
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 920 -450 0 1 {name=lfy1_5p sig_type=std_logic lab=feed_y1_4}
+C {lab_pin.sym} 920 -390 0 1 {name=lfy1_5m sig_type=std_logic lab=feed_y1_5}
+C {sg13g2_pr/rhigh.sym} 1000 -420 0 0 {name=Rfeed_y1_6
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 -450 0 1 {name=lfy1_6p sig_type=std_logic lab=feed_y1_5}
+C {lab_pin.sym} 1000 -390 0 1 {name=lfy1_6m sig_type=std_logic lab=feed_y1_6}
+C {sg13g2_pr/rhigh.sym} 1080 -420 0 0 {name=Rfeed_y1_7
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1080 -450 0 1 {name=lfy1_7p sig_type=std_logic lab=feed_y1_6}
+C {lab_pin.sym} 1080 -390 0 1 {name=lfy1_7m sig_type=std_logic lab=feed_y1_7}
+C {sg13g2_pr/rhigh.sym} 1160 -420 0 0 {name=Rfeed_y1_8
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1160 -450 0 1 {name=lfy1_8p sig_type=std_logic lab=feed_y1_7}
+C {lab_pin.sym} 1160 -390 0 1 {name=lfy1_8m sig_type=std_logic lab=feed_y1_8}
+C {sg13g2_pr/rhigh.sym} 1240 -420 0 0 {name=Rfeed_y1_9
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1240 -450 0 1 {name=lfy1_9p sig_type=std_logic lab=feed_y1_8}
+C {lab_pin.sym} 1240 -390 0 1 {name=lfy1_9m sig_type=std_logic lab=feed_y1_9}
+C {sg13g2_pr/rhigh.sym} 1320 -420 0 0 {name=Rfeed_y1_10
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1320 -450 0 1 {name=lfy1_10p sig_type=std_logic lab=feed_y1_9}
+C {lab_pin.sym} 1320 -390 0 1 {name=lfy1_10m sig_type=std_logic lab=feed_y1_10}
+C {sg13g2_pr/rhigh.sym} 1400 -420 0 0 {name=Rfeed_y1_11
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 -450 0 1 {name=lfy1_11p sig_type=std_logic lab=feed_y1_10}
+C {lab_pin.sym} 1400 -390 0 1 {name=lfy1_11m sig_type=std_logic lab=feed_y1_11}
+C {sg13g2_pr/rhigh.sym} 1480 -420 0 0 {name=Rfeed_y1_12
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1480 -450 0 1 {name=lfy1_12p sig_type=std_logic lab=feed_y1_11}
+C {lab_pin.sym} 1480 -390 0 1 {name=lfy1_12m sig_type=std_logic lab=feed_y1_12}
+C {sg13g2_pr/rhigh.sym} 1560 -420 0 0 {name=Rfeed_y1_13
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1560 -450 0 1 {name=lfy1_13p sig_type=std_logic lab=feed_y1_12}
+C {lab_pin.sym} 1560 -390 0 1 {name=lfy1_13m sig_type=std_logic lab=feed_y1_13}
+C {sg13g2_pr/rhigh.sym} 1640 -420 0 0 {name=Rfeed_y1_14
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1640 -450 0 1 {name=lfy1_14p sig_type=std_logic lab=feed_y1_13}
+C {lab_pin.sym} 1640 -390 0 1 {name=lfy1_14m sig_type=std_logic lab=feed_y1_14}
+C {sg13g2_pr/rhigh.sym} 1720 -420 0 0 {name=Rfeed_y1_15
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1720 -450 0 1 {name=lfy1_15p sig_type=std_logic lab=feed_y1_14}
+C {lab_pin.sym} 1720 -390 0 1 {name=lfy1_15m sig_type=std_logic lab=feed_y1_15}
+C {sg13g2_pr/rhigh.sym} 1800 -420 0 0 {name=Rfeed_y1_16
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1800 -450 0 1 {name=lfy1_16p sig_type=std_logic lab=feed_y1_15}
+C {lab_pin.sym} 1800 -390 0 1 {name=lfy1_16m sig_type=std_logic lab=plate_y1}
+T {bit 0 plate feeds} 580 700 0 0 0.3 0.3 {}
+T {as bit 1} 1900 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 800 0 0 {name=Rfeed_x0_1
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 770 0 1 {name=lfx0_1p sig_type=std_logic lab=bias0}
+C {lab_pin.sym} 600 830 0 1 {name=lfx0_1m sig_type=std_logic lab=feed_x0_1}
+C {sg13g2_pr/rhigh.sym} 680 800 0 0 {name=Rfeed_x0_2
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 680 770 0 1 {name=lfx0_2p sig_type=std_logic lab=feed_x0_1}
+C {lab_pin.sym} 680 830 0 1 {name=lfx0_2m sig_type=std_logic lab=feed_x0_2}
+C {sg13g2_pr/rhigh.sym} 760 800 0 0 {name=Rfeed_x0_3
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 760 770 0 1 {name=lfx0_3p sig_type=std_logic lab=feed_x0_2}
+C {lab_pin.sym} 760 830 0 1 {name=lfx0_3m sig_type=std_logic lab=feed_x0_3}
+C {sg13g2_pr/rhigh.sym} 840 800 0 0 {name=Rfeed_x0_4
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 840 770 0 1 {name=lfx0_4p sig_type=std_logic lab=feed_x0_3}
+C {lab_pin.sym} 840 830 0 1 {name=lfx0_4m sig_type=std_logic lab=feed_x0_4}
+C {sg13g2_pr/rhigh.sym} 920 800 0 0 {name=Rfeed_x0_5
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 920 770 0 1 {name=lfx0_5p sig_type=std_logic lab=feed_x0_4}
+C {lab_pin.sym} 920 830 0 1 {name=lfx0_5m sig_type=std_logic lab=feed_x0_5}
+C {sg13g2_pr/rhigh.sym} 1000 800 0 0 {name=Rfeed_x0_6
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 770 0 1 {name=lfx0_6p sig_type=std_logic lab=feed_x0_5}
+C {lab_pin.sym} 1000 830 0 1 {name=lfx0_6m sig_type=std_logic lab=feed_x0_6}
+C {sg13g2_pr/rhigh.sym} 1080 800 0 0 {name=Rfeed_x0_7
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1080 770 0 1 {name=lfx0_7p sig_type=std_logic lab=feed_x0_6}
+C {lab_pin.sym} 1080 830 0 1 {name=lfx0_7m sig_type=std_logic lab=feed_x0_7}
+C {sg13g2_pr/rhigh.sym} 1160 800 0 0 {name=Rfeed_x0_8
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1160 770 0 1 {name=lfx0_8p sig_type=std_logic lab=feed_x0_7}
+C {lab_pin.sym} 1160 830 0 1 {name=lfx0_8m sig_type=std_logic lab=feed_x0_8}
+C {sg13g2_pr/rhigh.sym} 1240 800 0 0 {name=Rfeed_x0_9
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1240 770 0 1 {name=lfx0_9p sig_type=std_logic lab=feed_x0_8}
+C {lab_pin.sym} 1240 830 0 1 {name=lfx0_9m sig_type=std_logic lab=feed_x0_9}
+C {sg13g2_pr/rhigh.sym} 1320 800 0 0 {name=Rfeed_x0_10
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1320 770 0 1 {name=lfx0_10p sig_type=std_logic lab=feed_x0_9}
+C {lab_pin.sym} 1320 830 0 1 {name=lfx0_10m sig_type=std_logic lab=feed_x0_10}
+C {sg13g2_pr/rhigh.sym} 1400 800 0 0 {name=Rfeed_x0_11
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 770 0 1 {name=lfx0_11p sig_type=std_logic lab=feed_x0_10}
+C {lab_pin.sym} 1400 830 0 1 {name=lfx0_11m sig_type=std_logic lab=feed_x0_11}
+C {sg13g2_pr/rhigh.sym} 1480 800 0 0 {name=Rfeed_x0_12
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1480 770 0 1 {name=lfx0_12p sig_type=std_logic lab=feed_x0_11}
+C {lab_pin.sym} 1480 830 0 1 {name=lfx0_12m sig_type=std_logic lab=feed_x0_12}
+C {sg13g2_pr/rhigh.sym} 1560 800 0 0 {name=Rfeed_x0_13
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1560 770 0 1 {name=lfx0_13p sig_type=std_logic lab=feed_x0_12}
+C {lab_pin.sym} 1560 830 0 1 {name=lfx0_13m sig_type=std_logic lab=feed_x0_13}
+C {sg13g2_pr/rhigh.sym} 1640 800 0 0 {name=Rfeed_x0_14
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1640 770 0 1 {name=lfx0_14p sig_type=std_logic lab=feed_x0_13}
+C {lab_pin.sym} 1640 830 0 1 {name=lfx0_14m sig_type=std_logic lab=feed_x0_14}
+C {sg13g2_pr/rhigh.sym} 1720 800 0 0 {name=Rfeed_x0_15
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1720 770 0 1 {name=lfx0_15p sig_type=std_logic lab=feed_x0_14}
+C {lab_pin.sym} 1720 830 0 1 {name=lfx0_15m sig_type=std_logic lab=feed_x0_15}
+C {sg13g2_pr/rhigh.sym} 1800 800 0 0 {name=Rfeed_x0_16
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1800 770 0 1 {name=lfx0_16p sig_type=std_logic lab=feed_x0_15}
+C {lab_pin.sym} 1800 830 0 1 {name=lfx0_16m sig_type=std_logic lab=plate_x0}
+C {sg13g2_pr/rhigh.sym} 600 940 0 0 {name=Rfeed_y0_1
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 910 0 1 {name=lfy0_1p sig_type=std_logic lab=bias0}
+C {lab_pin.sym} 600 970 0 1 {name=lfy0_1m sig_type=std_logic lab=feed_y0_1}
+C {sg13g2_pr/rhigh.sym} 680 940 0 0 {name=Rfeed_y0_2
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 680 910 0 1 {name=lfy0_2p sig_type=std_logic lab=feed_y0_1}
+C {lab_pin.sym} 680 970 0 1 {name=lfy0_2m sig_type=std_logic lab=feed_y0_2}
+C {sg13g2_pr/rhigh.sym} 760 940 0 0 {name=Rfeed_y0_3
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 760 910 0 1 {name=lfy0_3p sig_type=std_logic lab=feed_y0_2}
+C {lab_pin.sym} 760 970 0 1 {name=lfy0_3m sig_type=std_logic lab=feed_y0_3}
+C {sg13g2_pr/rhigh.sym} 840 940 0 0 {name=Rfeed_y0_4
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 840 910 0 1 {name=lfy0_4p sig_type=std_logic lab=feed_y0_3}
+C {lab_pin.sym} 840 970 0 1 {name=lfy0_4m sig_type=std_logic lab=feed_y0_4}
+C {sg13g2_pr/rhigh.sym} 920 940 0 0 {name=Rfeed_y0_5
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 920 910 0 1 {name=lfy0_5p sig_type=std_logic lab=feed_y0_4}
+C {lab_pin.sym} 920 970 0 1 {name=lfy0_5m sig_type=std_logic lab=feed_y0_5}
+C {sg13g2_pr/rhigh.sym} 1000 940 0 0 {name=Rfeed_y0_6
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 910 0 1 {name=lfy0_6p sig_type=std_logic lab=feed_y0_5}
+C {lab_pin.sym} 1000 970 0 1 {name=lfy0_6m sig_type=std_logic lab=feed_y0_6}
+C {sg13g2_pr/rhigh.sym} 1080 940 0 0 {name=Rfeed_y0_7
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1080 910 0 1 {name=lfy0_7p sig_type=std_logic lab=feed_y0_6}
+C {lab_pin.sym} 1080 970 0 1 {name=lfy0_7m sig_type=std_logic lab=feed_y0_7}
+C {sg13g2_pr/rhigh.sym} 1160 940 0 0 {name=Rfeed_y0_8
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1160 910 0 1 {name=lfy0_8p sig_type=std_logic lab=feed_y0_7}
+C {lab_pin.sym} 1160 970 0 1 {name=lfy0_8m sig_type=std_logic lab=feed_y0_8}
+C {sg13g2_pr/rhigh.sym} 1240 940 0 0 {name=Rfeed_y0_9
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1240 910 0 1 {name=lfy0_9p sig_type=std_logic lab=feed_y0_8}
+C {lab_pin.sym} 1240 970 0 1 {name=lfy0_9m sig_type=std_logic lab=feed_y0_9}
+C {sg13g2_pr/rhigh.sym} 1320 940 0 0 {name=Rfeed_y0_10
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1320 910 0 1 {name=lfy0_10p sig_type=std_logic lab=feed_y0_9}
+C {lab_pin.sym} 1320 970 0 1 {name=lfy0_10m sig_type=std_logic lab=feed_y0_10}
+C {sg13g2_pr/rhigh.sym} 1400 940 0 0 {name=Rfeed_y0_11
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 910 0 1 {name=lfy0_11p sig_type=std_logic lab=feed_y0_10}
+C {lab_pin.sym} 1400 970 0 1 {name=lfy0_11m sig_type=std_logic lab=feed_y0_11}
+C {sg13g2_pr/rhigh.sym} 1480 940 0 0 {name=Rfeed_y0_12
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1480 910 0 1 {name=lfy0_12p sig_type=std_logic lab=feed_y0_11}
+C {lab_pin.sym} 1480 970 0 1 {name=lfy0_12m sig_type=std_logic lab=feed_y0_12}
+C {sg13g2_pr/rhigh.sym} 1560 940 0 0 {name=Rfeed_y0_13
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1560 910 0 1 {name=lfy0_13p sig_type=std_logic lab=feed_y0_12}
+C {lab_pin.sym} 1560 970 0 1 {name=lfy0_13m sig_type=std_logic lab=feed_y0_13}
+C {sg13g2_pr/rhigh.sym} 1640 940 0 0 {name=Rfeed_y0_14
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1640 910 0 1 {name=lfy0_14p sig_type=std_logic lab=feed_y0_13}
+C {lab_pin.sym} 1640 970 0 1 {name=lfy0_14m sig_type=std_logic lab=feed_y0_14}
+C {sg13g2_pr/rhigh.sym} 1720 940 0 0 {name=Rfeed_y0_15
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1720 910 0 1 {name=lfy0_15p sig_type=std_logic lab=feed_y0_14}
+C {lab_pin.sym} 1720 970 0 1 {name=lfy0_15m sig_type=std_logic lab=feed_y0_15}
+C {sg13g2_pr/rhigh.sym} 1800 940 0 0 {name=Rfeed_y0_16
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1800 910 0 1 {name=lfy0_16p sig_type=std_logic lab=feed_y0_15}
+C {lab_pin.sym} 1800 970 0 1 {name=lfy0_16m sig_type=std_logic lab=plate_y0}
