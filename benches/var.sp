@@ -1,24 +1,38 @@
 * srvco_var bench
 * ----------------------------------------------------------------------
-* var.sp  varactor capacitance, loss, stress, noise and release
+* var.sp  varactor capacitance, loss, stress, noise and enable
 * ----------------------------------------------------------------------
 
-xvar vcc 0 x y vtune vvar pre srvco_var
+xvar 0 x y vtune srvco_var
 
-* supplies and controls
-vcc      vcc        0  {vdd}
-vtune_in tune_in    0  dc 0.6
-rtune    tune_in    vtune  10k  noisy=0
-vvar_in  var_in     0  dc 0.6
-rvar     var_in     vvar   300  noisy=0
-vpre_in  pre_in     0  pulse(0 0 5n 100p 100p 1 2)
-rpre     pre_in     pre    100
-vnoise   noise_in   0  dc 0 ac 1
-rnoise   noise_in   0  1meg  noisy=0
+* tune input and noise reference
+vtune_in tune_in   0      dc 0.6
+rtune    tune_in   vtune  10k  noisy=0
+vnoise   noise_in  0      dc 0 ac 1
+rnoise   noise_in  0      1meg  noisy=0
 
-* tank nodes, driven in antiphase around the emitters' rest level
-vx x 0 dc 0.3 ac 0.5     sin(0.3  0.8 10g)
-vy y 0 dc 0.3 ac 0.5 180 sin(0.3 -0.8 10g)
+* emitter levels across EN
+* Operating points of the whole macro (spice/srvco.spice, band 00, VTUNE 0.6 V), v(xdut.e1):
+*   corner     vdd    EN low   EN high  step
+*   tt         1.20   0.734    0.341    0.393
+*   slow_cold  1.14   0.683    0.220    0.463
+*   slow_cold  1.26   0.794    0.339    0.455
+*   fast_hot   1.26   0.808    0.479    0.329
+* The supply moves the step by under 10 mV at any corner. The enable case uses the
+* slow_cold 1.14 V levels at every corner, the largest step found (e_low and e_high in
+* the control block).
+
+* tank nodes
+* Each side is a stack: the tank drive (DC, AC and the +-0.8 V sine), the EN step, a sine
+* that cancels the drive and decays so the swing builds up, and the source resistance.
+vx         x_drive  0        dc 0.3 ac 0.5     sin(0.3  0.8 10g)
+vstep_x    x_step   x_drive  dc 0 pwl(0 0 1 0)
+vgrow_x    x_grow   x_step   dc 0 sin(0 0 10g)
+rsource_x  x_grow   x        1m  noisy=0
+vy         y_drive  0        dc 0.3 ac 0.5 180 sin(0.3 -0.8 10g)
+vstep_y    y_step   y_drive  dc 0 pwl(0 0 1 0)
+vgrow_y    y_grow   y_step   dc 0 sin(0 0 10g)
+rsource_y  y_grow   y        1m  noisy=0
 
 * noise probes
 * The middle node moves its two varactors in opposite directions, so the tank sees
@@ -33,7 +47,10 @@ set num_threads=1
 let freq = 10e9
 let mismatch = 0.02
 let vox_max = 0
-let release_max = 0
+let vox_enable = 0
+let settle_max = 0
+let e_low = 0.683
+let e_high = 0.220
 
 * ---- differential C and loss over VTUNE ----
 let points = 25
@@ -44,7 +61,7 @@ let i = 0
 while i < points
   alter vtune_in dc = $&const.i * $&const.step
   ac lin 1 10g 10g
-  let yin = -i(vx)
+  let yin = -i(vx) / (v(x) - v(y))
   let const.cdiff[const.i] = imag(yin) / (2 * pi * const.freq) * 1e15
   let const.rseries[const.i] = real(1 / yin)
   set last = $curplot
@@ -109,38 +126,58 @@ foreach tune 0 1.2
   if oxide > const.vox_max
     let const.vox_max = oxide
   end
-  let oxide = vecmax(abs(pre - xvar.common))
-  if oxide > const.vox_max
-    let const.vox_max = oxide
-  end
-  let oxide = vecmax(abs(pre - vvar))
-  if oxide > const.vox_max
-    let const.vox_max = oxide
-  end
-  let oxide = vecmax(abs(pre))
-  if oxide > const.vox_max
-    let const.vox_max = oxide
-  end
   set last = $curplot
   setplot const
   destroy $last
 end
 
-* ---- precharge release, tank at rest ----
-alter vtune_in dc = 0.6
-alter vpre_in pulse = [ 1.2 0 5n 100p 100p 1 2 ]
-alter @vx[sin] = [ 0.3 0 10g ]
-alter @vy[sin] = [ 0.3 0 10g ]
-tran 10p 10n
-let window_before = (time gt 4.5e-9) and (time lt 4.9e-9)
-let window_after = (time gt 7.5e-9) and (time lt 8e-9)
-foreach node xvar.common xvar.middle_x xvar.middle_y xvar.outer_x xvar.outer_y
-  let step_now = abs(mean(v($node) * window_after) / mean(window_after) - mean(v($node) * window_before) / mean(window_before))
-  if step_now > const.release_max
-    let const.release_max = step_now
+* ---- enable: EN step on the emitters, then the swing builds up ----
+* EN at 1 ns with a 100 ps edge through 3 ohm a side. The swing starts at 1.5 ns and
+* grows as 1 - exp(-t / 4 ns) to +-0.8 V, 90 % after 9 ns, which is sooner than the
+* macro's 13 to 17 ns and so meets the dipped outer nodes with the full swing earlier.
+alter rsource_x = 3
+alter rsource_y = 3
+alter vx dc = $&e_high
+alter vy dc = $&e_high
+alter @vx[sin] = [ $&e_high 0.8 10g 1.5n ]
+alter @vy[sin] = [ $&e_high -0.8 10g 1.5n ]
+let kick = e_low - e_high
+alter vstep_x dc = $&kick
+alter vstep_y dc = $&kick
+alter @vstep_x[pwl] = [ 0 $&kick 1n $&kick 1.1n 0 ]
+alter @vstep_y[pwl] = [ 0 $&kick 1n $&kick 1.1n 0 ]
+alter @vgrow_x[sin] = [ 0 -0.8 10g 1.5n 0.25g ]
+alter @vgrow_y[sin] = [ 0 0.8 10g 1.5n 0.25g ]
+foreach tune 0 0.6 1.2
+  alter vtune_in dc = $tune
+  tran 2p 52n
+  let oxide = vecmax(abs(xvar.outer_x - xvar.middle_x))
+  if oxide > const.vox_enable
+    let const.vox_enable = oxide
   end
+  let oxide = vecmax(abs(xvar.middle_x - xvar.common))
+  if oxide > const.vox_enable
+    let const.vox_enable = oxide
+  end
+  let oxide = vecmax(abs(xvar.outer_y - xvar.middle_y))
+  if oxide > const.vox_enable
+    let const.vox_enable = oxide
+  end
+  let oxide = vecmax(abs(xvar.middle_y - xvar.common))
+  if oxide > const.vox_enable
+    let const.vox_enable = oxide
+  end
+
+  * common node 50 ns after EN, worst over the next 1 ns
+  let late = (time ge 51e-9) and (time le 52e-9)
+  let error = vecmax(abs(xvar.common - vtune) * late)
+  if error > const.settle_max
+    let const.settle_max = error
+  end
+  set last = $curplot
+  setplot const
+  destroy $last
 end
-setplot const
 
 echo "c_vt0_ff = $&c_vt0"
 echo "c_vt06_ff = $&c_vt06"
@@ -153,11 +190,12 @@ echo "vox_max_v = $&vox_max"
 let sv_max_nv = sv_max * 1e9
 let sv_mid_nv = sv_mid * 1e9
 let sv_residue_nv = mismatch * sv_mid * 1e9
-let release_step_mv = release_max * 1e3
+let common_settle_mv = settle_max * 1e3
 echo "sv_max_nv = $&sv_max_nv"
 echo "sv_mid_nv = $&sv_mid_nv"
 echo "sv_mid_residue_nv = $&sv_residue_nv"
-echo "release_step_mv = $&release_step_mv"
+echo "common_settle_mv = $&common_settle_mv"
+echo "vox_enable_v = $&vox_enable"
 .endc
 
 .end
