@@ -17,7 +17,7 @@ ren    en_src  en 1k
 iref   0       iref 100u
 rref   iref    0  1meg
 
-xbias  vcc 0 iref en vb vtail vvar pre srvco_bias
+xbias  vcc 0 iref en vb vtail vvar srvco_bias
 
 * ---- core and buffer sinks -------------------------------------------
 * The core has its own supply, so its collector current is read apart
@@ -32,32 +32,12 @@ vsinks buffer_drain  0  {vsink}
 xsink1 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
 xsink2 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
 
-* ---- varactor bias nodes ---------------------------------------------
-* Four 10 pF DC blocks on VVAR through their precharge switches. The far
-* plates fall with the emitters 1 ns after enable.
-vplate plate 0 pwl(0 {vrest} {tkick} {vrest} {tkick+100p} {vrest-kick})
-rnode1 vvar node1 1k
-rnode2 vvar node2 1k
-rnode3 vvar node3 1k
-rnode4 vvar node4 1k
-xblock1 node1 plate cap_cmim w=81.6u l=81.6u
-xblock2 node2 plate cap_cmim w=81.6u l=81.6u
-xblock3 node3 plate cap_cmim w=81.6u l=81.6u
-xblock4 node4 plate cap_cmim w=81.6u l=81.6u
-
-* ---- precharge switch gates ------------------------------------------
-xgate1 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgate2 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgate3 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgate4 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgate5 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgate6 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgate7 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xgate8 0 pre 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xwire  pre 0 cparasitic C=50f
+* ---- plate reference load -------------------------------------------
+* The bank's plate muxes and the near ends of its 10 Mohm lines.
+xwvvar vvar 0 cparasitic C=100f
 
 .tran 20p 150n
-.save v(vcc) v(en) v(vb) v(vtail) v(vvar) v(pre) i(vbias) i(vcore) i(vside1) i(vside2)
+.save v(vcc) v(en) v(vb) v(vtail) v(vvar) v(xbias.pre) i(vbias) i(vcore) i(vside1) i(vside2)
 + v(xbias.preset) v(xbias.iref_quiet)
 
 .control
@@ -68,7 +48,7 @@ run
 let last       = length(time) - 1
 let supply     = i(vbias)
 let enable     = v(en)
-let precharge  = v(pre)
+let precharge  = v(xbias.pre)
 let vcc_level  = v(vcc)[0]
 let half       = vcc_level / 2
 let vtail_end  = v(vtail)[last]
@@ -168,6 +148,19 @@ echo "vvar_v = $&vvar_v"
 echo "i_bias_ma = $&i_bias_ma"
 echo "i_off_ua = $&i_off_ua"
 echo "i_tail_ma = $&i_tail_ma"
+
+* ---- plate reference against the supply, enabled -------------------
+* Operating points at the ends of the supply range, EN at the supply.
+alter vbias dc = 1.14
+alter @ven[pwl] = [ 0 1.14 1 1.14 ]
+op
+let low = v(vvar)
+set vvar_low = "$&low"
+alter vbias dc = 1.26
+alter @ven[pwl] = [ 0 1.26 1 1.26 ]
+op
+let vvar_slope_mv_per_v = abs(v(vvar) - $vvar_low) / 0.12 * 1e3
+echo "vvar_slope_mv_per_v = $&vvar_slope_mv_per_v"
 .endc
 
 .end

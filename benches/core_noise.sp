@@ -12,7 +12,7 @@ iref  0 iref 100u
 rref  iref 0 1meg
 ven   ensrc 0 {vdd}
 ren   ensrc en 1k
-xbias vccb 0 iref en vb vtail vvar pre srvco_bias
+xbias vccb 0 iref en vb vtail vvar srvco_bias
 
 * core with its chokes, driven at its port
 xcore vcc 0 vb vtail e1 e2 d1 d2 srvco_core
@@ -28,7 +28,7 @@ vxyb   vxyb 0 {vdd}
 ixyref 0 xyiref 100u
 rxyref xyiref 0 1meg
 rxyen  ensrc xyen 1k
-xxybias vxyb 0 xyiref xyen xyvb xyvtail xyvvar xypre srvco_bias
+xxybias vxyb 0 xyiref xyen xyvb xyvtail xyvvar srvco_bias
 
 vb1    b1src 0 0
 rxyb1  b1src b1 1k
@@ -38,7 +38,7 @@ vtune  vtsrc 0 0.6
 rxytune vtsrc vtune 10k
 
 xxybank vcc 0 x y b1 b0 xyvvar srvco_bank
-xxyvar  vcc 0 x y vtune xyvvar xypre srvco_var
+xxyvar  0 x y vtune srvco_var
 xxybuf  vcc 0 x y xyvtail outp outn srvco_buf
 xxyrl   outp outn 0 rsil w=1e-6 l=13e-6
 xxyclp  outp 0 cparasitic c=20f
@@ -92,13 +92,13 @@ let listed = 0
 op
 let kelvin = v(tk)
 let vhigh = v(vcc)
-let pre_v = v(xypre)
+let pre_v = v(xxybias.pre)
 if kelvin < 100
   echo "core_noise: no operating point"
   quit 1
 end
 if pre_v > 0.1 * vhigh
-  echo "core_noise: PRE is high at the operating point, precharge switches closed"
+  echo "core_noise: PRE is high at the operating point, filter shorts closed"
   quit 1
 end
 

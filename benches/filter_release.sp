@@ -35,13 +35,13 @@ xcln  outn 0 cparasitic c=20f
 iseed 0 outp pwl(0 0 6n 0 6.02n 100u 6.07n 100u 6.09n 0)
 
 .csparam vdd = {vdd}
-.save v(xdut.pre) @l.xdut.xind.l1[i]
+.save v(xdut.xbias.pre) @l.xdut.xind.l1[i]
 
 .control
 set num_threads=1
 tran 1p 82n 0 4p
 let itank = @l.xdut.xind.l1[i]
-let pre   = v(xdut.pre)
+let pre   = v(xdut.xbias.pre)
 let last  = length(time) - 1
 let half  = vdd / 2
 

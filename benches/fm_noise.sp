@@ -14,7 +14,7 @@ fm_noise  frequency-noise paths at 1 MHz, band 00, steepest tune point
 .subckt srvco_fm VCC VSS IREF EN VTUNE B1 B0 OUTP OUTN
 
 * bias and core
-xbias VCC VSS IREF EN VB_probe VTAIL_probe VVAR_probe PRE srvco_bias
+xbias VCC VSS IREF EN VB_probe VTAIL_probe VVAR_probe srvco_bias
 xcore VCC VSS VB VTAIL E1 E2 D1_probe D2_probe srvco_core
 
 * tail chokes: lumped like the tank inductor, off the core
@@ -24,7 +24,7 @@ xch2  D2 E2 srvco_choke
 * tank: lumped inductor off the core, bank and varactor across X-Y
 xind  E1 X E2 Y srvco_ind
 xbank VCC VSS X_probe Y_probe B1 B0 VVAR srvco_bank
-xvar  VCC VSS X_probe Y_probe VTUNE VVAR PRE srvco_var
+xvar  VSS X_probe Y_probe VTUNE srvco_var
 
 * output buffer
 xbuf  VCC VSS X Y VTAIL OUTP OUTN srvco_buf
