@@ -155,8 +155,7 @@ as R12 and R13 before the circuits were built.
 ===================================
 
 Two later rounds worked cases through the landed first cut and the revised plan. The table below covers the
-findings on the core and its bias. The tuning-network findings (R20 to R23, R25, R29, R30) come with the
-tuning network and are not listed here. Figures are from the schematic netlists (core_ac, core_vi,
+findings on the core and its bias; section 4 covers the tuning network. Figures are from the schematic netlists (core_ac, core_vi,
 core_noise, core_modes, bias_start, bias_loop, filter_release and osc at tt, slow_cold and fast_hot,
 sign-off run on a clean clone at commit "Bias: filter short back on PRE"); none comes from the model or
 an extracted layout.
@@ -222,3 +221,73 @@ an extracted layout.
      - 3 ohm rsil in series with each 10 pF MIM
      - row ``core_modes`` (ring ratio under 1e-6 at every corner; 0.95 with the resistor replaced by a near-short in a scratch
        copy)
+
+4. Findings on the tuning network
+=================================
+
+The table below covers the findings on the tuning network and on the quiet references. Figures are from
+`signoff sim` runs of the schematic netlists (bias_start, bank, var, core_ac, core_noise, filter_release
+and fm_noise), not from the model or an extracted layout. The fm_noise bench is built but not yet in the
+sign-off, because its fast_hot run did not finish within 30 minutes; its figures are from tt and
+slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guarded by
+   * - R20
+     - the common-node precharge leaves the frequency wrong for tens of microseconds after EN
+     - medium
+     - no precharge: the common node stays on its VTUNE line (88 pF on a 0.5 Mohm line); the outer
+       nodes still take the emitters' EN step for about 47 µs
+     - rows ``var_enable_settle`` (2.3 to 4.0 mV at 50 ns) and ``var_enable_oxide`` (1.265 to 1.275 V);
+       the frequency error against time after EN (make settle) is not built
+   * - R21
+     - VVAR follows VCC into the off plates
+     - medium
+     - VVAR from an IREF copy into rppd, no follower loop; it still moves 258 to 331 mV/V (DIBL of
+       the copy)
+     - rows ``supply_pushing`` and ``bias_vvar_supply`` (pending)
+   * - R22
+     - the off plates are a noisy tuning input
+     - high
+     - 10 Mohm rhigh lines in 16 pieces a plate; the plates read 6.7 to 12.9 nV/√Hz at tt
+     - fm_noise plates term −124.5 and −125.7 dBc/Hz at tt and slow_cold (not in the sign-off)
+   * - R23
+     - the X/Y common mode carries the references' noise into the varactor
+     - high
+     - the tails' gates behind 1.2 Mohm and 56 pF (R33), R_X halved with twice its sink, the IREF
+       filter doubled to 19 pF; (X+Y)/2 from 4.96 to 1.00 nV/√Hz at tt
+     - fm_noise common-mode term −124.1 and −124.9 dBc/Hz; (X+Y)/2 row of 0.8 nV/√Hz missed (1.00 and
+       0.84), the base feeds and R_X are left
+   * - R25
+     - the shortcut K²S_v/(4Δf²) undercounts the common node
+     - medium
+     - every node's df/dv stepped in the oscillating macro; the middle nodes turn out not to cancel
+       (−55 to −145 MHz/V)
+     - fm_noise lines term −117.4 and −108.6 dBc/Hz against −120 (not in the sign-off)
+   * - R29
+     - the FM paths miss their budgets once the lines' capacitance is counted
+     - high
+     - minimum-width rhigh plate lines; 10 pF DC blocks with long rhigh lines; plates at ≈ 0.6 V
+     - fm_noise rows (not in the sign-off); ``var_noise`` (0.69 to 1.10 nV/√Hz)
+   * - R30
+     - ON plates lifted by the switches' gate current through 10 Mohm
+     - high
+     - a minimum NMOS from each plate to VSS, gated with its switch: 1.0 mV at fast_hot
+     - rows ``bank_loss`` (0.205 to 0.234 ohm) with ``v_on_plate_mv`` printed; the planted fault; the
+       band-change transient (make bandstep) is not built
+   * - R33
+     - the replica VTAIL loop is the tank's loudest common-mode source
+     - high
+     - the tails' gates take the loop node through 1.2 Mohm rhigh with 48 pF, shorted until PRE by a
+       transmission gate that opens over about 0.5 µs; the loop is boosted while the short holds the
+       filter and keeps 9.6 pF of its own
+     - fm_noise VTAIL 0.35 and 0.23 nV/√Hz, references term −123.7 and −123.2 dBc/Hz; rows
+       ``bias_vtail_phase_margin``, ``bias_tail_overshoot``, ``filter_release_step``, ``startup``
+

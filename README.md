@@ -12,10 +12,9 @@ of four bands, an sg13_lv MOS varactor tunes within the band, and an npn13G2 fol
 ```
  IREF,EN --> srvco_bias --VB,VTAIL--> srvco_core --E1,E2--> srvco_ind --X,Y--+--> srvco_buf --> OUTP, OUTN
                  |   \                  |      ^                             |        ^
-                 |    \               D1,D2    |                             |        |
+                 |    \               D1,D2    |                             +--> srvco_var (VTUNE)
                  |     \                +--> srvco_choke (x2)                |        |
-                 |      +--VTAIL------------------------------------------------------+
-                 +--VVAR, PRE---------------------------------------> srvco_var (VTUNE)
+                 |      +--VTAIL---------------------------------------------|--------+
                  +--VVAR--------------------------------------------> srvco_bank (B1, B0)
 ```
 
@@ -26,9 +25,9 @@ chokes `spice/srvco_choke.spice` and estimated wire loads.
 | cell | content |
 |---|---|
 | srvco_core | two followers of 13 × npn13G2 (Nx = 10), 5.3 ohm rsil loads tapped 2.9 ohm below VCC, 8.4 pF cross-coupling, 3 limiter diodes a side, 2000 µm NMOS tails whose drains (D1, D2) carry a 10 pF MIM with 3.3 ohm of damping to VSS |
-| srvco_bias | IREF mirror with enable (IREF stays on its diode while EN is low); VTAIL from a replica-sensing loop (an npn13G2 follower on VB, through a base filter and a 10 ohm emitter resistor that copy the core's DC drops, feeding a replica master at the core's emitter level, its collector on a wide PMOS mirror that keeps it out of saturation) with a one-shot preset at EN from a cascoded master of tail fingers; the V_x sink and the loop reference fed from one RC-filtered IREF, whose resistor is shorted until PRE; VB = VCC − V_x; VVAR follower loop; resistor-timed PRE delay |
-| srvco_bank | binary bank of 120 fF cap_cmim units (2 and 4 a side) with sg13_lv switches, inverter-pair drivers and off plates held at VVAR |
-| srvco_var | per side a cap_rfcmim block and two sg13_lv PMOS varactors in series, biased from VSS to VTUNE through segmented rppd |
+| srvco_bias | IREF mirror with enable (IREF stays on its diode while EN is low); VTAIL from a replica-sensing loop on its own node, which reaches the tails' gates through 1.2 Mohm of rhigh with 48 pF there, the line shorted until PRE by a transmission gate that opens over about 0.5 µs; a one-shot preset at EN from a cascoded master of tail fingers drives the loop node and, through the short, the gates; the loop is boosted while the short holds; VB = VCC − V_x with R_X halved; VVAR (the plate reference) from a filtered IREF copy into rppd; resistor-timed PRE delay |
+| srvco_bank | binary bank of 120 fF cap_cmim units (2 and 4 a side) with sg13_lv switches and inverter-pair drivers; each OFF plate fed from VVAR through at least 10 Mohm of rhigh in 16 pieces, each ON plate held at VSS by a minimum NMOS gated with its switch |
+| srvco_var | per side a 10 pF cap_rfcmim block and two sg13_lv PMOS varactors in series, the outer node on VSS and the middle at VTUNE/2 through long rhigh lines, the common node on VTUNE through 0.5 Mohm with 88 pF; no precharge |
 | srvco_buf | per side 2 × npn13G2 followers fed through a capacitive tap, 320 µm NMOS sinks on VTAIL |
 | srvco_ind | 2 × (0.25 nH + 1.5708 ohm), the specification's lumped inductor, outside the drawn core |
 | srvco_choke | one a side from D1, D2 to E1, E2: 0.5 nH, 0.3 ohm DC, 314 ohm in parallel (Q = 10 at 10 GHz), an external part like the tank inductor |

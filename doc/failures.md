@@ -234,3 +234,87 @@ the tank, the run stops at 82 ns with 4 ps steps, and both corners take about 3.
 
 **Measure output read as figures.** `meas` prints its own `name = value` lines, which the sign-off read as
 figures of the bench. Fix: every bench computes with `let` and prints only its own figures.
+
+## 6. Tuning network and quiet references
+
+The figures below come from scratch decks of the bias cell (build/run, schematic) and from `signoff sim`
+runs of bias_start, bias_loop, core_ac, core_vi, core_noise, bank, var, fm_noise and osc on the
+schematic netlists; none comes from the model or an extracted layout.
+
+**Preset devices on the gates' side leaked across the filter.** With the master, its cascode and the feed
+on the tails' gates, the 1.2 Mohm line dropped 9 mV at tt and the tails read 39.4 mA (bias_start, tt):
+the off cascode (1200 µm at V_GS = 0) leaks 38 pA/µm at tt and 4.3 nA/µm at fast_hot. Fix: the feed and
+the cascode sit on the loop node and the preset reaches the gates through the PRE short; only the tails,
+the master's gate, the filter capacitors and a 0.5 µm pull-down stay on the gates.
+
+**The replica on the gates' side left the loop node drifting.** Closing the loop through the filter made
+the loop node fall 58 mV within 45 ns of PRE while the gates held. Fix: the replica stays on the loop
+node, and the tails' gate leakage (1.2 nA at tt, 2.8 nA at fast_hot) drops 1.5 to 2.8 mV across the
+line, which the loop reference (16.1 to 16.3 µm) takes back: 43.0 mA a side at every corner (core_ac).
+
+**The short's PMOS leaked onto the gates.** With its well on VCC the 600 µm switch lifted the gates
+3.5 mV above the loop at fast_hot. Fix: its well on the loop node. A PMOS alone then sent the slow_cold
+operating point to the transient fallback; a 300 µm NMOS beside it converges and balances its charge.
+
+**The short's release stepped the gates.** A hard PRE edge moved the gates by −1.6 to +2.8 mV over the
+corners, even with dummies tuned at tt. Fix: the short's gates ramp over about 0.5 µs through rhigh, so
+the charge returns to the loop side, and 2.4 pF on each ramp node keeps the ramp resistors' noise
+(0.18 nV/√Hz through the overlap) off the gates. Left: −0.35 to +1.2 mV over 600 ns, and the tank
+amplitude moves 0.56 % across PRE at fast_hot (filter_release).
+
+**The loop slewed 56 pF with 100 µA.** VTAIL settled in 35 to 55 ns. Fix: 300 µA more pull-up and a
+matching sink while PRE is high. Stopped at the PRE edge, the boost kicked VB out of its 2 % band
+(vb_settle 54 ns at tt); it now fades over about 20 ns.
+
+**The master kept sinking after the feed stopped.** With a 1 µm cascode pull-down the master sank 12 mA
+for about 2 ns after the preset and the tails fell to 40 % (fast_hot); with 8 µm the cascode opened first
+and the feed pushed them 21 to 33 % over (bias_tail_overshoot). 4 µm gives 1.0, 1.0 and 1.5 % at tt,
+slow_cold and fast_hot.
+
+**The master's static match spreads over the corners.** With a long one-shot the preset settles 14 mV
+low at slow_cold and 8 mV high at fast_hot against the tails. The master (880 µm at 12 mA) is sized so
+that fast_hot ends near 100 %, and the tails end the preset at 67 to 94 % (bias_start; pending).
+
+**A lighter loop node cut the VTAIL loop's margin.** With the tails' gates behind the line the loop
+node kept 4 pF, and the margin fell to 37 degrees with a 56 % step overshoot (bias_loop). 9.6 pF on
+the loop node gives 65 degrees.
+
+**A long V_x sink loaded the filtered IREF.** A 2 µm sink (quieter in flicker) put 6 pF on the filtered
+IREF, whose EN kick then took 24 ns to settle, with VVAR 54 ns and a 11 % tail overshoot. The sink stays
+at 0.5 µm; R_X is halved with twice its current instead.
+
+**The plate reference follows the supply.** VVAR moves 258 to 331 mV/V over 1.14 to 1.26 V
+(bias_start): its IREF copy runs near threshold, where the drain voltage, which follows VCC, moves the
+current 6 % by DIBL. A cascode biased from a diode stack gave 126 mV/V and a regulated cascode 23 to
+108 mV/V, its amplifier's load saturating at slow_cold (scratch decks). Not built; pending.
+
+**The operating point converged by luck.** A 880 µm master with the 1 µm drain pull-down sent the whole
+macro's fast_hot operating point to the transient fallback, and core_noise lost 2 of its 32 points at
+fast_hot (−35.6 mA of port current) with every variant that converged elsewhere. Fix: rshunt = 1e12 on
+every run (signoff/srvco.toml), 1 pA at 1 V; core_noise then reads −112.53 and −112.54 dBc/Hz at
+fast_hot and slow_cold.
+
+**Bank: the holds decide the loss.** Without the ON-plate holds the 10 Mohm lines let the switches' gate
+current lift the ON plates to 374 mV and the code 11 loss to 0.354 ohm (bank, fast_hot); with them, 1.0 mV
+and 0.234 ohm. Longer holds leaked 7 to 9 nA, so they are minimum size. The planted fault had to change
+with them: the old slip (the bit-1 mux from the inverted bit) left the loss at 0.234 ohm because the holds
+won, so the fault now drives the mux and both holds from the inverted bit.
+
+**Varactor: a larger DC block adds loss.** A 16 pF cap_rfcmim block reached −120.5 dBc/Hz on the lines
+at fast_hot but raised the referred loss to 0.384 ohm: the kit model hangs about 30 µS a pF of substrate
+network under it. The block stays at 10 pF and the lines became long rhigh (16 × 100 µm a line; 42 µm
+pieces behaved as a lumped resistor). The common node first missed its 5 mV settling (8.2 mV at tt with
+30 pF on 2 Mohm); 88 pF on 0.5 Mohm gives 2.3 to 4.0 mV (var).
+
+**The varactor's middle nodes do not cancel in circuit.** The var bench assumed a 2 % residue for the
+middle node; stepped in the oscillating macro it moves f by −55 MHz/V at tt and −145 MHz/V at slow_cold,
+against +513 to +518 MHz/V for the outer node, while its line reads 21 to 25 nV/√Hz. The lines' term is
+−117.4 and −108.6 dBc/Hz at tt and slow_cold against −120 (fm_noise). Not mended here: the levers are the
+middle node's capacitance and the two devices' swing balance.
+
+**fm_noise at fast_hot ran past 30 minutes.** The stepped 81 ns transient finished in 5 to 6 minutes at
+tt and slow_cold but had not finished after 30 minutes at fast_hot (signoff sim), so the bench stays out
+of the sign-off. Its development traps: a deck-level `.save` dropped `.noise`'s device shares; `$node.txt`
+in a control block reads as a variable; the first before-window drifted 0.3 MHz/ns after the kick; a
++5 mV VTAIL step moved I0 by 7 %, and f(VTAIL) has a maximum near rest at tt, so a one-sided step is
+no slope there.
