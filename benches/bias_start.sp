@@ -1,13 +1,10 @@
 srvco_bias start-up bench
 * ----------------------------------------------------------------------
-* bias_start.sp  bias settling and precharge delay after enable
+* bias_start.sp  bias settling, PRE delay and plate reference after enable
 * ----------------------------------------------------------------------
 .include $ROOT/spice/srvco_choke.spice
 
 .param ten   = 1n
-.param tkick = 2n
-.param kick  = 0.38
-.param vrest = 0.68
 .param vsink = 0.3
 
 * ---- supplies and inputs ---------------------------------------------
