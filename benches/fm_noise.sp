@@ -98,11 +98,13 @@ bxycm   xycm 0 v = (v(xdut.x) + v(xdut.y)) / 2
 vnoise  noise_in 0 dc 0 ac 1
 rnoise  noise_in 0 1meg noisy=0
 
-* start from a base kick at the operating point: an .ic on X/Y would leave
-* the varactor's megohm nodes charged off their rest for microseconds
-.param base_one = 1.1
-.param base_two = 1.1
-.ic v(xdut.xcore.b1)={base_one} v(xdut.xcore.b2)={base_two}
+* start from a base kick at the operating point: 1.5 pC in 100 ps into one
+* base and out of the other (about 0.15 V on the bases' 10 pF). An .ic on
+* X/Y would leave the varactor's megohm nodes charged off their rest for
+* microseconds, and an .ic on the bases sends the operating point that
+* holds them to ngspice's transient fallback at fast_hot, where it fails.
+ikick1 0 xdut.xcore.b1 dc 0 pulse(0 15m 0 20p 20p 80p 1)
+ikick2 xdut.xcore.b2 0 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 
 .control
 set num_threads=1
@@ -177,13 +179,7 @@ foreach probe common outer middle plate1 plate0 cm vtail vb tail
   echo "$probe $&at $&size" >> fm_schedule.txt
 end
 
-* base kick about the operating point; reset rebuilds the circuit, so
-* every parameter is set before it
-op
-let up = v(xdut.xcore.b1) + 0.15
-let down = v(xdut.xcore.b1) - 0.15
-alterparam base_one = $&up
-alterparam base_two = $&down
+* reset rebuilds the circuit, so every parameter is set before it
 foreach probe common outer middle plate1 plate0 cm vtail vb tail
   let at = at_$probe
   let size = step_$probe

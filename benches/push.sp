@@ -29,11 +29,13 @@ xrl   outp outn 0 rsil w=1e-6 l=13e-6
 xclp  outp 0 cparasitic c=20f
 xcln  outn 0 cparasitic c=20f
 
-* start from a base kick at the operating point: an .ic on X/Y would leave
-* the varactor's megohm nodes charged off their rest for microseconds
-.param base_one = 1.1
-.param base_two = 1.1
-.ic v(xdut.xcore.b1)={base_one} v(xdut.xcore.b2)={base_two}
+* start from a base kick at the operating point: 1.5 pC in 100 ps into one
+* base and out of the other (about 0.15 V on the bases' 10 pF). An .ic on
+* X/Y would leave the varactor's megohm nodes charged off their rest for
+* microseconds, and an .ic on the bases sends the operating point that
+* holds them to ngspice's transient fallback at fast_hot, where it fails.
+ikick1 0 xdut.xcore.b1 dc 0 pulse(0 15m 0 20p 20p 80p 1)
+ikick2 xdut.xcore.b2 0 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 
 .save @l.xdut.xind.l1[i] v(outp) v(outn) v(xdut.xcore.b1)
 
@@ -41,22 +43,13 @@ xcln  outn 0 cparasitic c=20f
 set num_threads=1
 
 * static pushing: bands 00 and 11 at 1.14 V and 1.26 V; reset rebuilds
-* the circuit, so the sources are set again after it
+* the circuit, so the sources are set after it
 foreach code 00 11
   foreach supply 1.14 1.26
     let level = 0
     if $code = 11
       let level = $supply
     end
-    alter @vsup[pwl] = [ 0 $supply 20n $supply ]
-    alter @ven[dc] = $supply
-    alter vb1 dc = $&level
-    alter vb0 dc = $&level
-    op
-    let up = v(xdut.xcore.b1) + 0.15
-    let down = v(xdut.xcore.b1) - 0.15
-    alterparam base_one = $&up
-    alterparam base_two = $&down
     reset
     alter @vsup[pwl] = [ 0 $supply 20n $supply ]
     alter @ven[dc] = $supply
@@ -72,12 +65,6 @@ foreach code 00 11
 end
 
 * dynamic pushing: band 00, 10 mV supply step at 15 ns
-reset
-op
-let up = v(xdut.xcore.b1) + 0.15
-let down = v(xdut.xcore.b1) - 0.15
-alterparam base_one = $&up
-alterparam base_two = $&down
 reset
 tran 2p 30n 0 2p
 let itank = @l.xdut.xind.l1[i]

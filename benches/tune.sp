@@ -29,11 +29,13 @@ xrl   outp outn 0 rsil w=1e-6 l=13e-6
 xclp  outp 0 cparasitic c=20f
 xcln  outn 0 cparasitic c=20f
 
-* start from a base kick at the operating point: an .ic on X/Y would leave
-* the varactor's megohm nodes charged off their rest for microseconds
-.param base_one = 1.1
-.param base_two = 1.1
-.ic v(xdut.xcore.b1)={base_one} v(xdut.xcore.b2)={base_two}
+* start from a base kick at the operating point: 1.5 pC in 100 ps into one
+* base and out of the other (about 0.15 V on the bases' 10 pF). An .ic on
+* X/Y would leave the varactor's megohm nodes charged off their rest for
+* microseconds, and an .ic on the bases sends the operating point that
+* holds them to ngspice's transient fallback at fast_hot, where it fails.
+ikick1 0 xdut.xcore.b1 dc 0 pulse(0 15m 0 20p 20p 80p 1)
+ikick2 xdut.xcore.b2 0 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 
 .save @l.xdut.xind.l1[i] v(outp) v(outn) v(xdut.xcore.b1)
 
@@ -43,8 +45,8 @@ let high = @vsup[dc]
 foreach code 00 01 10 11
   foreach tune 0 1.2
 
-    * operating point of this band and tune, then a base kick about it;
-    * reset rebuilds the circuit, so the sources are set again after it
+    * reset rebuilds the circuit, so the sources are set after it; the
+    * run's own operating point is the rest about which the kick starts
     let level1 = 0
     let level0 = 0
     if $code ge 10
@@ -56,14 +58,6 @@ foreach code 00 01 10 11
     if $code = 11
       let level0 = high
     end
-    alter vb1 dc = $&level1
-    alter vb0 dc = $&level0
-    alter vtune dc = $tune
-    op
-    let up = v(xdut.xcore.b1) + 0.15
-    let down = v(xdut.xcore.b1) - 0.15
-    alterparam base_one = $&up
-    alterparam base_two = $&down
     reset
     alter vb1 dc = $&level1
     alter vb0 dc = $&level0

@@ -1392,141 +1392,5 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 8220 4270 0 0 {name=l363 sig_type=std_logic lab=short_p}
 C {lab_pin.sym} 8220 4330 0 0 {name=l364 sig_type=std_logic lab=VSS}
-T {Loop boost during PRE} 9000 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9120 100 0 0 {name=MP_BOOST
-l=0.2u
-w=30u
-ng=3
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 9140 130 0 1 {name=l365 sig_type=std_logic lab=boost_source}
-C {lab_pin.sym} 9100 100 0 0 {name=l366 sig_type=std_logic lab=pmos_gate}
-C {lab_pin.sym} 9140 70 0 1 {name=l367 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 9140 100 0 1 {name=l368 sig_type=std_logic lab=VCC}
-T {300 uA more pull-up while the gate filter hangs on the loop node} 9270 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9120 240 0 0 {name=MP_BOOST_SW
-l=0.13u
-w=15u
-ng=3
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 9140 270 0 1 {name=l369 sig_type=std_logic lab=vtail_loop}
-C {lab_pin.sym} 9100 240 0 0 {name=l370 sig_type=std_logic lab=boost_p}
-C {lab_pin.sym} 9140 210 0 1 {name=l371 sig_type=std_logic lab=boost_source}
-C {lab_pin.sym} 9140 240 0 1 {name=l372 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9120 380 0 0 {name=MN_SINK_BOOST
-l=0.5u
-w=24u
-ng=6
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 9140 350 0 1 {name=l373 sig_type=std_logic lab=boost_drain}
-C {lab_pin.sym} 9100 380 0 0 {name=l374 sig_type=std_logic lab=difference}
-C {lab_pin.sym} 9140 410 0 1 {name=l375 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 9140 380 0 1 {name=l376 sig_type=std_logic lab=VSS}
-T {with the pull-up, the loop sees the ratio of drive to load it has after PRE} 9270 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9120 520 0 0 {name=MN_SINK_BOOST_SW
-l=0.13u
-w=12u
-ng=3
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 9140 490 0 1 {name=l377 sig_type=std_logic lab=vtail_loop}
-C {lab_pin.sym} 9100 520 0 0 {name=l378 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 9140 550 0 1 {name=l379 sig_type=std_logic lab=boost_drain}
-C {lab_pin.sym} 9140 520 0 1 {name=l380 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9120 660 0 0 {name=MP_BOOST_N_UP
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 9140 690 0 1 {name=l381 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 9100 660 0 0 {name=l382 sig_type=std_logic lab=delay_b}
-C {lab_pin.sym} 9140 630 0 1 {name=l383 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 9140 660 0 1 {name=l384 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9120 800 0 0 {name=MN_BOOST_N_DOWN
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 9140 770 0 1 {name=l385 sig_type=std_logic lab=boost_n_slow}
-C {lab_pin.sym} 9100 800 0 0 {name=l386 sig_type=std_logic lab=delay_b}
-C {lab_pin.sym} 9140 830 0 1 {name=l387 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 9140 800 0 1 {name=l388 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 9120 940 0 0 {name=R_BOOST_N
-w=0.5u
-l=37u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 9120 910 0 0 {name=l389 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 9120 970 0 0 {name=l390 sig_type=std_logic lab=boost_n_slow}
-T {fades over about 20 ns: a hard stop kicked VB out of its band at PRE} 9270 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 9120 1080 0 0 {name=C_BOOST_N
-model=cap_cmim
-w=10u
-l=10u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 9120 1050 0 0 {name=l391 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 9120 1110 0 0 {name=l392 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9120 1220 0 0 {name=MN_BOOST_P_DOWN
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 9140 1190 0 1 {name=l393 sig_type=std_logic lab=boost_p}
-C {lab_pin.sym} 9100 1220 0 0 {name=l394 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 9140 1250 0 1 {name=l395 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 9140 1220 0 1 {name=l396 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9120 1360 0 0 {name=MP_BOOST_P_UP
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 9140 1390 0 1 {name=l397 sig_type=std_logic lab=boost_p_slow}
-C {lab_pin.sym} 9100 1360 0 0 {name=l398 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 9140 1330 0 1 {name=l399 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 9140 1360 0 1 {name=l400 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/rhigh.sym} 9120 1500 0 0 {name=R_BOOST_P
-w=0.5u
-l=37u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 9120 1470 0 0 {name=l401 sig_type=std_logic lab=boost_p_slow}
-C {lab_pin.sym} 9120 1530 0 0 {name=l402 sig_type=std_logic lab=boost_p}
-C {sg13g2_pr/cap_cmim.sym} 9120 1640 0 0 {name=C_BOOST_P
-model=cap_cmim
-w=10u
-l=10u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 9120 1610 0 0 {name=l403 sig_type=std_logic lab=boost_p}
-C {lab_pin.sym} 9120 1670 0 0 {name=l404 sig_type=std_logic lab=VSS}
+T {No loop boost during PRE: a switched 4x pull-up and sink on the loop node settled VTAIL in 6 to 13 ns instead of 15 to 26,} 4770 1760 0 0 0.25 0.25 {}
+T {but with it the whole macro's operating point at fast_hot did not converge in any of five gatings (doc/failures.md, section 7)} 4770 1790 0 0 0.25 0.25 {}

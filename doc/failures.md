@@ -318,3 +318,41 @@ of the sign-off. Its development traps: a deck-level `.save` dropped `.noise`'s 
 in a control block reads as a variable; the first before-window drifted 0.3 MHz/ns after the kick; a
 +5 mV VTAIL step moved I0 by 7 %, and f(VTAIL) has a maximum near rest at tt, so a one-sided step is
 no slope there.
+
+## 7. Whole-macro operating point at fast_hot
+
+**The loop boost broke the fast_hot operating point.** With the switched 4× pull-up and sink on the VTAIL
+loop node (section 6), every operating point of the whole macro at fast_hot went through dynamic gmin,
+true gmin and source stepping to ngspice's transient fallback, which failed with "timestep too small"
+at the replica HBT (tune, push and fm_noise stopped; the stop before this one kept their fast_hot rows
+pending). Scratch operating points of the tune deck at fast_hot (build/run, not committed), boost devices
+only changed:
+
+| boost gating | plain op | op with an .ic on the bases at their rest |
+|---|---|---|
+| series switches (PMOS on boost_p, NMOS on boost_n), as built | fails | fails |
+| both boosts removed | converges | converges |
+| pull-up gate switched (PMOS pass on boost_p), sink removed | fails | not run |
+| sink gate switched, pull-up removed | converges | converges |
+| both gate switched (NMOS pass and PMOS pull-up on boost_n) | converges | fails |
+| pull-up from an IREF mirror behind an NMOS switch | fails | not run |
+| pull-up behind a PMOS header with its node held at VSS | converges | converges |
+
+The header version failed in tune's first kicked point (.ic 0.15 V either side of rest) and in the fm_noise deck's plain operating point (its probe sources in series with VB, VTAIL and X/Y),
+as did either boost forced on: with both boosts on, the fast_hot operating point fails although the
+boosted loop settles in the bias_start transient, and at tt it converges (0.578 V on VTAIL). Either boost
+alone converges, but alone neither settles: the pull-up alone overshot the tails 26 to 39 %, the sink alone
+took 26 to 66 ns (bias_start, scratch). Setting selft = 0 on every npn13G2 made the fm_noise operating
+point converge, which points at the HBTs' thermal nodes in the homotopy; that changes the devices, so it
+was not taken. ngspice options (itl1 = 500 with itl6 = 200, gmin = 1e-10, tighter vntol and abstol, no
+rshunt) and .nodeset on the loop and boost nodes did not help. Fix: no boost. VTAIL then settles in 25.5,
+23.3 and 15.0 ns and VB in 28.0, 9.1 and 19.0 ns at tt, slow_cold and fast_hot, with no tail overshoot
+(bias_start, schematic), against 9.6 to 11.9 and 12.4 to 19.3 ns with the boost; both rows were missed
+before and stay pending.
+
+**An .ic on the core's bases sends the operating point to the fallback.** tune and push started their
+oscillation from an .ic 0.15 V either side of the bases' rest. At fast_hot, the operating point that holds
+those nodes failed even with the .ic at the rest values, while the plain operating point of the same
+circuit converged. Fix: tune, push and fm_noise kick the bases with a 100 ps differential charge pulse
+(15 mA, about 0.15 V on the bases' 10 pF) from the circuit's own operating point, which also drops one
+operating point per tune and push point.
