@@ -42,6 +42,10 @@ bpair_y pair_y 0 v = (v(xvar.common) - v(xvar.outer_y)) / 2
 bmid_x  mid_x  0 v = v(xvar.middle_x) - (v(xvar.outer_x) + v(xvar.common)) / 2
 bmid_y  mid_y  0 v = v(xvar.middle_y) - (v(xvar.outer_y) + v(xvar.common)) / 2
 
+* charge probes for the balance case, idle elsewhere
+iq_middle 0 xvar.middle_x dc 0 pulse(0 0 1.5n 100p 100p 200p 1)
+iq_outer  0 xvar.outer_x  dc 0 pulse(0 0 1.5n 100p 100p 200p 1)
+
 .control
 set num_threads=1
 let freq = 10e9
@@ -131,6 +135,52 @@ foreach tune 0 1.2
   destroy $last
 end
 
+* ---- middle node balance at the tank swing ----
+* Band 00's steepest tune point, X and Y at +-0.65 V (the whole macro's tank
+* swing at tt and slow_cold). A 0.3 ns charge pulse moves middle_x by about
+* 20 to 30 mV, then outer_x by about 10 mV, each in a run of its own; the tank's
+* differential C over 2-3 ns, from the fundamental of the side currents, is
+* set against an unpulsed run, per volt of the pulsed node's mean. Like the
+* whole macro's df/dv, each slope lets the other nodes follow.
+alter vtune_in dc = 0.725
+alter @vx[sin] = [ 0.3 0.65 10g ]
+alter @vy[sin] = [ 0.3 -0.65 10g ]
+let c_probe = vector(3)
+let middle_probe = vector(3)
+let outer_probe = vector(3)
+foreach probe 0 1 2
+  alter @iq_middle[pulse] = [ 0 0 1.5n 100p 100p 200p 1 ]
+  alter @iq_outer[pulse] = [ 0 0 1.5n 100p 100p 200p 1 ]
+  if $probe = 1
+    alter @iq_middle[pulse] = [ 0 50u 1.5n 100p 100p 200p 1 ]
+  end
+  if $probe = 2
+    alter @iq_outer[pulse] = [ 0 333u 1.5n 100p 100p 200p 1 ]
+  end
+  tran 0.5p 3n 0 0.5p
+  linearize v(x) v(y) i(vx) i(vy) xvar.middle_x xvar.outer_x
+  let omega = 2 * pi * const.freq
+  let window = (time ge 2e-9) and (time lt 3e-9)
+  let share = mean(window)
+  let iside = (i(vy) - i(vx)) / 2
+  let vdiff = v(x) - v(y)
+  let ire = 2 * mean(iside * cos(omega * time) * window) / share
+  let iim = -2 * mean(iside * sin(omega * time) * window) / share
+  let vre = 2 * mean(vdiff * cos(omega * time) * window) / share
+  let vim = -2 * mean(vdiff * sin(omega * time) * window) / share
+  let const.c_probe[$probe] = (iim * vre - ire * vim) / (vre^2 + vim^2) / omega * 1e15
+  let const.middle_probe[$probe] = mean(xvar.middle_x * window) / share
+  let const.outer_probe[$probe] = mean(xvar.outer_x * window) / share
+  set last = $curplot
+  setplot const
+  destroy $last
+end
+alter @iq_middle[pulse] = [ 0 0 1.5n 100p 100p 200p 1 ]
+alter @iq_outer[pulse] = [ 0 0 1.5n 100p 100p 200p 1 ]
+let dc_middle = (c_probe[1] - c_probe[0]) / (middle_probe[1] - middle_probe[0])
+let dc_outer = (c_probe[2] - c_probe[0]) / (outer_probe[2] - outer_probe[0])
+let balance = 100 * dc_middle / dc_outer
+
 * ---- enable: EN step on the emitters, then the swing builds up ----
 * EN at 1 ns with a 100 ps edge through 3 ohm a side. The swing starts at 1.5 ns and
 * grows as 1 - exp(-t / 4 ns) to +-0.8 V, 90 % after 9 ns, which is sooner than the
@@ -196,6 +246,9 @@ echo "sv_mid_nv = $&sv_mid_nv"
 echo "sv_mid_residue_nv = $&sv_residue_nv"
 echo "common_settle_mv = $&common_settle_mv"
 echo "vox_enable_v = $&vox_enable"
+echo "dc_outer_ff_per_v = $&dc_outer"
+echo "dc_middle_ff_per_v = $&dc_middle"
+echo "middle_balance_pct = $&balance"
 .endc
 
 .end
