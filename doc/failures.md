@@ -318,3 +318,41 @@ of the sign-off. Its development traps: a deck-level `.save` dropped `.noise`'s 
 in a control block reads as a variable; the first before-window drifted 0.3 MHz/ns after the kick; a
 +5 mV VTAIL step moved I0 by 7 %, and f(VTAIL) has a maximum near rest at tt, so a one-sided step is
 no slope there.
+
+## 7. Varactor middle nodes
+
+The figures below come from `signoff sim` runs of var (schematic, every corner), from scratch copies of
+fm_noise rendered by hand at tt and slow_cold, and from scratch decks of srvco_var and of the whole macro
+under build/run/var; none comes from the model or an extracted layout.
+
+**The stack was not balanced at the tank swing.** The middle node carries the outer varactor's well and
+wire (40 fF, estimated) and the ends of its two rhigh lines (9.6 fF, .ac on the lines alone) to VSS, and
+nothing like it across the outer varactor. The outer varactor therefore takes the larger share of the
+swing (±0.325 against ±0.275 V at ±0.6 V on X, tt) and the middle node's pulls on the two devices no
+longer cancel: on the var bench's new balance case (VTUNE 0.725 V, ±0.65 V on X/Y) the middle node moves
+the tank's differential C by −12.7, −15.9 and −11.7 % of the outer node's pull at tt, slow_cold and
+fast_hot, where the noise case had assumed 2 %. The whole macro agreed in sign and size (−55 and
+−145 MHz/V against +513 to +518 MHz/V, R-fm_noise). Removing the 40 fF estimate alone brings the ratio to
+−1 to −10 % (scratch), so the shunt at the middle node is the cause. Fix: a 40 fF cap_cmim from each tank
+node to its middle node, so each varactor sees the same capacitance beside it; 30 to 70 fF were swept at
+three corners and ±0.3 to ±0.75 V, and 40 fF leaves −0.7, −2.1 and +1.6 % (var). The cap hangs from X/Y
+rather than from the outer node: from the outer node its current crossed the DC block's series
+resistance and the referred loss rose from 0.237 to 0.243 ohm at tt; from X/Y it reads 0.235. The
+balanced stack tunes about 0.4 % less, so the varactors went from 140 to 142 µm (71 fingers): dc_ff
+77.25, 73.94 and 79.28 fF against 76.64, 73.47 and 78.55 before.
+
+**The balance case first read window drift as slope.** Comparing the capacitance before and after a pulse
+in one run read −0.2 fF with no pulse at all, as large as the balanced node's signal. Each pulsed run is
+now set against an unpulsed run over the same window.
+
+**fm_noise's middle probe measures curvature once the node is balanced.** Its 45 fC pulse moves the middle
+node by 65 to 70 mV, one way only. With the first-order pull gone the quadratic term rules: in the whole
+macro at slow_cold (scratch, pulse alone, each run against an unpulsed one) +69 mV moves f by −7.1 MHz
+and −69 mV by −3.0 MHz, so the one-sided slope reads −103 MHz/V and the two-sided one −30 MHz/V. The
+scratch copies of fm_noise with the balanced cell read varactor lines −121.9 dBc/Hz at tt (middle
+−24.3 MHz/V, 20.0 nV/√Hz; outer +503 MHz/V, 1.20 nV/√Hz) and −111.7 at slow_cold (middle −110.6 MHz/V,
+23.1 nV/√Hz; outer +494 MHz/V, 0.87 nV/√Hz); with the two-sided −30 MHz/V the slow_cold sum is
+−121.6. The bench also measures at the rest point its base kick leaves behind (outer_x −0.126 V, outer_y
++0.12 V, middle_x 0.30 V at slow_cold, where the lines hold 0, 0 and 0.36 V after tens of µs). Not
+mended here: fm_noise is not this block's file; a two-sided or ≤ 10 mV middle probe would measure the
+slope that the noise sees. fast_hot was not run (the whole macro's operating point fails there).
