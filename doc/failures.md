@@ -332,8 +332,8 @@ swing (±0.325 against ±0.275 V at ±0.6 V on X, tt) and the middle node's pull
 longer cancel: on the var bench's new balance case (VTUNE 0.725 V, ±0.65 V on X/Y) the middle node moves
 the tank's differential C by −12.7, −15.9 and −11.7 % of the outer node's pull at tt, slow_cold and
 fast_hot, where the noise case had assumed 2 %. The whole macro agreed in sign and size (−55 and
-−145 MHz/V against +513 to +518 MHz/V, R-fm_noise). Removing the 40 fF estimate alone brings the ratio to
-−1 to −10 % (scratch), so the shunt at the middle node is the cause. Fix: a 40 fF cap_cmim from each tank
+−145 MHz/V against +513 to +518 MHz/V, section 6). Removing the 40 fF estimate alone brings the ratio to
+−10 to +8 % over the corners and ±0.3 to ±0.7 V (scratch), so the shunt at the middle node is the cause. Fix: a 40 fF cap_cmim from each tank
 node to its middle node, so each varactor sees the same capacitance beside it; 30 to 70 fF were swept at
 three corners and ±0.3 to ±0.75 V, and 40 fF leaves −0.7, −2.1 and +1.6 % (var). The cap hangs from X/Y
 rather than from the outer node: from the outer node its current crossed the DC block's series
