@@ -54,6 +54,7 @@ iprobe_tail1 D1_probe VSS dc 0 pwl(0 0 {at_tail} 0 {at_tail + 1e-10} {step_tail}
 .param at_common = 1     step_common = 0
 .param at_outer  = 1     step_outer  = 0
 .param at_middle = 1     step_middle = 0
+.param at_middle_back = 1 step_middle_back = 0
 .param at_plate1 = 1     step_plate1 = 0
 .param at_plate0 = 1     step_plate0 = 0
 .param at_cm     = 1     step_cm     = 0
@@ -90,6 +91,7 @@ xcln  outn 0 cparasitic c=20f
 iq_common 0 xdut.xvar.common   dc 0 pulse(0 {step_common} {at_common} 100p 100p 200p 1)
 iq_outer  0 xdut.xvar.outer_x  dc 0 pulse(0 {step_outer}  {at_outer}  100p 100p 200p 1)
 iq_middle 0 xdut.xvar.middle_x dc 0 pulse(0 {step_middle} {at_middle} 100p 100p 200p 1)
+iq_middle_back 0 xdut.xvar.middle_x dc 0 pulse(0 {step_middle_back} {at_middle_back} 100p 100p 200p 1)
 iq_plate1 0 xdut.xbank.plate_x1 dc 0 pulse(0 {step_plate1} {at_plate1} 100p 100p 200p 1)
 iq_plate0 0 xdut.xbank.plate_x0 dc 0 pulse(0 {step_plate0} {at_plate0} 100p 100p 200p 1)
 
@@ -149,38 +151,43 @@ destroy all
 * ======================================================================
 * Times and sizes of the probes, in run order, x side only (the y side
 * reuses its df/dv by symmetry). Charge pulses last 0.3 ns (100 ps edges,
-* 200 ps top) and are sized for 10-60 mV on their node. The amplitude
-* settles about 12 ns after the kick and 8 ns after each reference step;
-* the reference steps alternate in sign to keep it near rest.
+* 200 ps top) and are sized for 10-60 mV on their node. The middle node is
+* stepped up by about 30 mV and then down by twice that: balanced, its
+* pull on the tank is mostly curvature, so its slope is the centred one.
+* The amplitude settles about 12 ns after the kick and 8 ns after each
+* reference step; the reference steps alternate in sign to keep it near
+* rest.
 let at_common = 15e-9
 let step_common = 1e-3
 let at_outer = 19e-9
 let step_outer = 0.6e-3
 let at_middle = 23e-9
-let step_middle = 0.15e-3
-let at_plate1 = 27e-9
+let step_middle = 0.06e-3
+let at_middle_back = 27e-9
+let step_middle_back = -0.12e-3
+let at_plate1 = 31e-9
 let step_plate1 = 0.3e-3
-let at_plate0 = 31e-9
+let at_plate0 = 35e-9
 let step_plate0 = 0.15e-3
-let at_cm = 35e-9
+let at_cm = 39e-9
 let step_cm = 10e-3
-let at_vtail = 39e-9
+let at_vtail = 43e-9
 let step_vtail = -3e-3
-let at_vb = 53e-9
+let at_vb = 57e-9
 let step_vb = 5e-3
-let at_tail = 67e-9
+let at_tail = 71e-9
 let step_tail = 2e-3
-let stop = 81e-9
+let stop = 85e-9
 
 echo "stop $&stop 0" > fm_schedule.txt
-foreach probe common outer middle plate1 plate0 cm vtail vb tail
+foreach probe common outer middle middle_back plate1 plate0 cm vtail vb tail
   let at = at_$probe
   let size = step_$probe
   echo "$probe $&at $&size" >> fm_schedule.txt
 end
 
 * reset rebuilds the circuit, so every parameter is set before it
-foreach probe common outer middle plate1 plate0 cm vtail vb tail
+foreach probe common outer middle middle_back plate1 plate0 cm vtail vb tail
   let at = at_$probe
   let size = step_$probe
   alterparam at_$probe = $&at
@@ -192,5 +199,17 @@ save @l.xdut.xind.l1[i] v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.mid
 tran 2p $&stop 0 2p
 let itank = @l.xdut.xind.l1[i]
 wrdata fm_steps.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
+destroy all
+
+* the same run without steps: srvco.fm takes each step's frequency and node
+* change against these windows, so the settling both runs share drops out
+foreach probe common outer middle middle_back plate1 plate0 cm vtail vb tail
+  alterparam step_$probe = 0
+end
+reset
+save @l.xdut.xind.l1[i] v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
+tran 2p $&stop 0 2p
+let itank = @l.xdut.xind.l1[i]
+wrdata fm_rest.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
 .endc
 .end

@@ -50,7 +50,8 @@ corner unless a corner is named; none comes from the model or an extracted layou
    * - R5
      - a noiseless symmetric netlist never starts, and the seed had no legal place
      - high
-     - seeded trrandom current at OUTP in osc; .ic in tune and push; no source in the macro
+     - seeded trrandom current at OUTP in osc; a base charge pulse in tune, push and fm_noise; no
+       source in the macro
      - osc at every corner; pytest ``test_macro_has_no_source``
    * - R6
      - a dead tank passes coverage and pushing
@@ -78,7 +79,8 @@ corner unless a corner is named; none comes from the model or an extracted layou
    * - R10
      - CI time with 84 whole-circuit transients
      - medium
-     - only osc starts from noise; tune and push start from .ic; the fault aims at the bank bench
+     - only osc starts from noise; tune, push and fm_noise start from a base kick; the fault aims
+       at the bank bench
      - CI wall time recorded at each landing
    * - R11
      - core reactance moves f0
@@ -286,8 +288,9 @@ slow_cold.
      - the replica VTAIL loop is the tank's loudest common-mode source
      - high
      - the tails' gates take the loop node through 1.2 Mohm rhigh with 48 pF, shorted until PRE by a
-       transmission gate that opens over about 0.5 µs; the loop is boosted while the short holds the
-       filter and keeps 9.6 pF of its own
+       transmission gate that opens over about 0.5 µs; the loop has a 300 µA pull-up and 15 pF of its
+       own (a switched boost while the short held the filter kept the fast_hot operating point of the
+       whole macro from converging)
      - fm_noise VTAIL 0.35 and 0.23 nV/√Hz, references term −123.7 and −123.2 dBc/Hz; rows
        ``bias_vtail_phase_margin``, ``bias_tail_overshoot``, ``filter_release_step``, ``startup``
 

@@ -41,6 +41,7 @@ PROBES = {
     "common": (1, 1e-9),
     "outer": (2, 1e-9),
     "middle": (3, 1e-9),
+    "middle_back": (3, 1e-9),
     "plate1": (4, 1e-9),
     "plate0": (5, 1e-9),
     "cm": (None, 1e-9),
@@ -232,36 +233,67 @@ def window_mean(time, signal, current, window):
     return cycle_mean(time[inside], signal[inside], current[inside], window[0])
 
 
-def slopes(folder):
-    """df/dv of each probe in Hz/V (Hz/A for the tail current), and the rest point."""
-    stop, steps = read_schedule(folder / "fm_schedule.txt")
-    time, columns = read_wrdata(folder / "fm_steps.dat", STEP_COLUMNS)
+def read_run(folder, name, stop):
+    """Time, tank current, probe-node columns and rising crossings of one run."""
+    if not (folder / name).is_file():
+        raise MeasureError(f"{name}: missing")
+    time, columns = read_wrdata(folder / name, STEP_COLUMNS)
     if time[-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"run ends at {1e9 * time[-1]:.2f} ns, before {1e9 * stop:.2f} ns")
-    current = columns[0]
-    crossings = rising_crossings(time, current)
+        raise MeasureError(f"{name}: run ends at {1e9 * time[-1]:.2f} ns, before {1e9 * stop:.2f} ns")
+    return time, columns, rising_crossings(time, columns[0])
+
+
+def slopes(folder):
+    """df/dv of each probe in Hz/V (Hz/A for the tail current), and the rest point.
+
+    Each step's frequency and node changes are taken against the same windows
+    of an unstepped run from the same kick, so that the settling the two runs
+    share (amplitude after the kick, the slow nodes) drops out.
+    """
+    stop, steps = read_schedule(folder / "fm_schedule.txt")
+    stepped = read_run(folder, "fm_steps.dat", stop)
+    unstepped = read_run(folder, "fm_rest.dat", stop)
     spans = windows(stop, steps)
 
-    result = {}
-    for name, _, size in steps:
-        before, after = spans[name]
+    def change_in(run, name, window_pair):
+        time, columns, crossings = run
+        current = columns[0]
+        before, after = window_pair
         for window in (before, after):
             settled_window(time, current, window)
         shift = window_frequency(crossings, after) - window_frequency(crossings, before)
         column = PROBES[name][0]
         if column is None:
+            return shift, None
+        move = (window_mean(time, columns[column], current, after)
+                - window_mean(time, columns[column], current, before))
+        return shift, move
+
+    result = {}
+    for name, _, size in steps:
+        shift, move = change_in(stepped, name, spans[name])
+        drift, creep = change_in(unstepped, name, spans[name])
+        if move is None:
             change = size
         else:
-            change = (window_mean(time, columns[column], current, after)
-                      - window_mean(time, columns[column], current, before))
+            change = move - creep
             if abs(change) < MIN_NODE_STEP_V:
                 raise MeasureError(f"{name}: node moved {1e3 * change:.3f} mV, pulse not seen")
-        result[name] = shift / change
+        result[name] = (shift - drift) / change
         result[f"{name}_step"] = change
+        result[f"{name}_drift_hz"] = drift
 
+    # The middle node is balanced, so its one-sided step reads the curvature
+    # as much as the slope: its df/dv is the centred one, from +dv to -dv.
+    result["middle_one_sided"] = result["middle"]
+    result["middle"] = result.pop("middle_back")
+    result["middle_step"] = -result.pop("middle_back_step") / 2
+    result["middle_drift_hz"] = result.pop("middle_back_drift_hz")
+
+    time, columns, crossings = unstepped
     first = spans[steps[0][0]][0]
     result["rest_hz"] = window_frequency(crossings, first)
-    result["rest_amplitude"] = settled_window(time, current, first)
+    result["rest_amplitude"] = settled_window(time, columns[0], first)
     return result
 
 
@@ -325,6 +357,10 @@ def figures(folder):
     result["tail_mhz_per_ma"] = slope["tail"] / 1e9
     for probe in ("outer", "middle", "common", "plate1", "plate0"):
         result[f"{probe}_step_mv"] = 1e3 * slope[f"{probe}_step"]
+    result["middle_one_sided_mhz_per_v"] = slope["middle_one_sided"] / 1e6
+    for probe in PROBES:
+        if probe != "middle_back":
+            result[f"{probe}_drift_mhz"] = slope[f"{probe}_drift_hz"] / 1e6
     return result
 
 

@@ -14,20 +14,21 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 STEP = 2e-12
 REST_HZ = 10.56e9
 AMPLITUDE = 0.037
-STOP = 79e-9
+STOP = 83e-9
 
 # probe: time, size (A for a charge pulse, V or A for a source step),
 # node step it makes (V), true df/dv (Hz/V or Hz/A)
 SCHEDULE = {
     "common": (13e-9, 1e-3, 10e-3, -0.8e9),
     "outer": (17e-9, 0.6e-3, 22e-3, -0.45e9),
-    "middle": (21e-9, 0.15e-3, 50e-3, 0.02e9),
-    "plate1": (25e-9, 0.3e-3, 60e-3, 0.09e9),
-    "plate0": (29e-9, 0.15e-3, 60e-3, 0.05e9),
-    "cm": (33e-9, 10e-3, None, 1.1e9),
-    "vtail": (37e-9, 5e-3, None, -1.3e9),
-    "vb": (51e-9, 5e-3, None, 0.45e9),
-    "tail": (65e-9, 1e-3, None, -5e9),
+    "middle": (21e-9, 0.06e-3, 30e-3, 0.02e9),
+    "middle_back": (25e-9, -0.12e-3, -60e-3, 0.02e9),
+    "plate1": (29e-9, 0.3e-3, 60e-3, 0.09e9),
+    "plate0": (33e-9, 0.15e-3, 60e-3, 0.05e9),
+    "cm": (37e-9, 10e-3, None, 1.1e9),
+    "vtail": (41e-9, 5e-3, None, -1.3e9),
+    "vb": (55e-9, 5e-3, None, 0.45e9),
+    "tail": (69e-9, 1e-3, None, -5e9),
 }
 
 
@@ -76,24 +77,42 @@ def write_noise(folder):
             "vb": 1.44e-18, "tail": 0.09e-18}
 
 
-def write_steps(folder, schedule=SCHEDULE, stop=STOP, amplitude=AMPLITUDE):
-    time = np.arange(0, stop + STEP / 2, STEP)
+# settling both runs share after the kick: frequency and the middle node
+# drift, 2 MHz/ns and 0.5 mV/ns falling with a 10 ns time constant
+DRIFT_HZ_PER_S = 2e6 / 1e-9
+DRIFT_V_PER_S = 0.5e-3 / 1e-9
+DRIFT_TAU_S = 10e-9
+
+
+def write_run(path, time, schedule, amplitude, stepped, curvature=0.0):
     ramp = lambda at: np.clip((time - at) / 0.3e-9, 0, 1)
-    frequency = np.full_like(time, REST_HZ)
+    settling = DRIFT_TAU_S * (1 - np.exp(-time / DRIFT_TAU_S))
+    frequency = REST_HZ + DRIFT_HZ_PER_S * settling
     nodes = {"common": 0.72, "outer": 0.0, "middle": 0.36, "plate1": 0.6, "plate0": 0.6}
     columns = {name: np.full_like(time, level) for name, level in nodes.items()}
-    for name, (at, size, node_step, slope) in schedule.items():
-        change = node_step if node_step is not None else size
-        frequency += slope * change * ramp(at)
-        if name in columns:
-            columns[name] += node_step * ramp(at)
+    columns["middle"] += DRIFT_V_PER_S * settling
+    if stepped:
+        for name, (at, size, node_step, slope) in schedule.items():
+            change = node_step if node_step is not None else size
+            frequency = frequency + slope * change * ramp(at)
+            node = "middle" if name == "middle_back" else name
+            if node in columns:
+                columns[node] += node_step * ramp(at)
+    offset = columns["middle"] - 0.36 - DRIFT_V_PER_S * settling
+    frequency = frequency + curvature * offset ** 2
     phase = 2 * np.pi * np.cumsum(frequency) * STEP
     carrier = np.sin(phase + 0.3)
     current = amplitude * carrier
     order = [current] + [columns[name] + 0.1 * carrier for name in nodes]
-    with open(folder / "fm_steps.dat", "w") as handle:
+    with open(path, "w") as handle:
         for index, moment in enumerate(time):
             handle.write(" ".join(f"{moment:.12e} {column[index]:.9e}" for column in order) + "\n")
+
+
+def write_steps(folder, schedule=SCHEDULE, stop=STOP, amplitude=AMPLITUDE, curvature=0.0):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    write_run(folder / "fm_steps.dat", time, schedule, amplitude, True, curvature)
+    write_run(folder / "fm_rest.dat", time, schedule, amplitude, False)
     with open(folder / "fm_schedule.txt", "w") as handle:
         handle.write(f"stop {stop:g} 0\n")
         for name, (at, size, _, _) in schedule.items():
@@ -182,28 +201,49 @@ def test_slopes_and_signs(bench):
     folder, _ = bench
     slope = fm.slopes(folder)
     for name, (_, _, _, true) in SCHEDULE.items():
+        if name == "middle_back":
+            continue
         tolerance = 0.05 if name == "middle" else 0.01
         assert slope[name] == pytest.approx(true, rel=tolerance), name
     assert slope["common_step"] == close(10e-3, rel=1e-3)
-    assert slope["rest_hz"] == pytest.approx(REST_HZ, rel=1e-6)
+    assert slope["middle_drift_hz"] > 0.5e6
+    rest = REST_HZ + DRIFT_HZ_PER_S * DRIFT_TAU_S * (1 - math.exp(-11.5e-9 / DRIFT_TAU_S))
+    assert slope["rest_hz"] == pytest.approx(rest, rel=1e-4)
     assert slope["rest_amplitude"] == pytest.approx(AMPLITUDE, rel=2e-3)
 
 
+def test_middle_slope_is_centred(tmp_path):
+    # -1 GHz/V^2 of curvature: a one-sided 30 mV step reads -30 MHz/V of it
+    write_steps(tmp_path, curvature=-1e9)
+    slope = fm.slopes(tmp_path)
+    assert slope["middle"] == pytest.approx(0.02e9, abs=3e6)
+    assert slope["middle_one_sided"] == pytest.approx(0.02e9 - 30e6, abs=3e6)
+    assert slope["middle_step"] == close(30e-3, rel=1e-3)
+
+
 def test_windows_from_settled_point_to_next_step():
-    stop, steps = 79e-9, [(name, at, size) for name, (at, size, _, _) in SCHEDULE.items()]
+    stop, steps = 83e-9, [(name, at, size) for name, (at, size, _, _) in SCHEDULE.items()]
     spans = fm.windows(stop, steps)
     assert spans["common"][0] == pytest.approx((10e-9, 13e-9))
     assert spans["common"][1] == pytest.approx((14e-9, 17e-9))
-    assert spans["vtail"][0] == pytest.approx((34e-9, 37e-9))
-    assert spans["vtail"][1] == pytest.approx((45e-9, 51e-9))
-    assert spans["vb"][0] == pytest.approx((45e-9, 51e-9))
-    assert spans["tail"][1] == pytest.approx((73e-9, 79e-9))
+    assert spans["middle_back"][0] == spans["middle"][1]
+    assert spans["vtail"][0] == pytest.approx((38e-9, 41e-9))
+    assert spans["vtail"][1] == pytest.approx((49e-9, 55e-9))
+    assert spans["vb"][0] == pytest.approx((49e-9, 55e-9))
+    assert spans["tail"][1] == pytest.approx((77e-9, 83e-9))
 
 
 def test_crowded_steps_fail():
     steps = [("vtail", 37e-9, 5e-3), ("vb", 47e-9, 5e-3)]
     with pytest.raises(MeasureError, match="too short"):
         fm.windows(60e-9, steps)
+
+
+def test_missing_unstepped_run_fails(tmp_path):
+    write_steps(tmp_path)
+    (tmp_path / "fm_rest.dat").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        fm.slopes(tmp_path)
 
 
 def test_short_run_fails(tmp_path):

@@ -153,8 +153,8 @@ C {lab_pin.sym} 1040 100 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {100 uA; IREF stays on its diode while disabled, so the filtered reference needs no charging at EN} 1170 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 240 0 0 {name=MN_GATE
 l=0.5u
-w=32u
-ng=8
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1040 210 0 1 {name=l45 sig_type=std_logic lab=gate_switch}
 C {lab_pin.sym} 1000 240 0 0 {name=l46 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1040 270 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 240 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {400 uA, fast PMOS gate} 1170 220 0 0 0.25 0.25 {}
+T {200 uA: the loop pull-up mirror (1.5x in MP_TAIL)} 1170 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 380 0 0 {name=MN_GATE_EN
 l=0.13u
 w=40u
@@ -176,11 +176,11 @@ C {lab_pin.sym} 1040 350 0 1 {name=l49 sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 1000 380 0 0 {name=l50 sig_type=std_logic lab=enable_on}
 C {lab_pin.sym} 1040 410 0 1 {name=l51 sig_type=std_logic lab=gate_switch}
 C {lab_pin.sym} 1040 380 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {opens the 400 uA while disabled; wide, 20 mV at 400 uA} 1170 360 0 0 0.25 0.25 {}
+T {opens the 200 uA while disabled; wide, about 10 mV at 200 uA} 1170 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 520 0 0 {name=MP_DIODE
 l=0.2u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1040 550 0 1 {name=l53 sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 1000 520 0 0 {name=l54 sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 1040 490 0 1 {name=l55 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1040 520 0 1 {name=l56 sig_type=std_logic lab=VCC}
-T {400 uA} 1170 500 0 0 0.25 0.25 {}
+T {200 uA} 1170 500 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1020 660 0 0 {name=C_IREF_WIRE
 model=cparasitic
 C=50f
@@ -770,8 +770,8 @@ C {lab_pin.sym} 4640 1220 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {25 uA excess, IREF density} 4770 1200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4620 1360 0 0 {name=MN_SINK
 l=0.5u
-w=8u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -780,11 +780,11 @@ C {lab_pin.sym} 4640 1330 0 1 {name=l207 sig_type=std_logic lab=vtail_loop}
 C {lab_pin.sym} 4600 1360 0 0 {name=l208 sig_type=std_logic lab=difference}
 C {lab_pin.sym} 4640 1390 0 1 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4640 1360 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {pulls VTAIL down, 4x excess} 4770 1340 0 0 0.25 0.25 {}
+T {pulls VTAIL down, 12x the difference current} 4770 1340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4620 1500 0 0 {name=MP_TAIL
 l=0.2u
-w=10u
-ng=1
+w=30u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -793,16 +793,16 @@ C {lab_pin.sym} 4640 1530 0 1 {name=l211 sig_type=std_logic lab=vtail_loop}
 C {lab_pin.sym} 4600 1500 0 0 {name=l212 sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 4640 1470 0 1 {name=l213 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4640 1500 0 1 {name=l214 sig_type=std_logic lab=VCC}
-T {100 uA pull-up, loop output; 300 uA pushed the tails 14 % over after the preset, while the collector node still lagged} 4770 1480 0 0 0.25 0.25 {}
+T {300 uA pull-up, loop output: it charges the gate filter after the preset (100 uA left the tank amplitude creeping 15 % from 22 to 40 ns at slow_cold, 200 uA 1.7 % in the last 10 ns)} 4770 1480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 4620 1640 0 0 {name=C_TAIL
 model=cap_cmim
-w=80u
-l=80u
+w=100u
+l=100u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 4620 1610 0 0 {name=l215 sig_type=std_logic lab=vtail_loop}
 C {lab_pin.sym} 4620 1670 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {9.6 pF, bottom plate on VSS: the loop load after PRE opens the gate short, 65 degrees of margin (4 pF gave 37)} 4770 1620 0 0 0.25 0.25 {}
+T {15 pF, bottom plate on VSS: the loop load after PRE opens the gate short; with the 300 uA pull-up and 12x sink, 9.6 pF left 40 to 45 degrees (4 pF gave 37 with 100 uA)} 4770 1620 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 4620 1780 0 0 {name=C_TAIL_WIRE
 model=cparasitic
 C=100f
@@ -1392,5 +1392,5 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 8220 4270 0 0 {name=l363 sig_type=std_logic lab=short_p}
 C {lab_pin.sym} 8220 4330 0 0 {name=l364 sig_type=std_logic lab=VSS}
-T {No loop boost during PRE: a switched 4x pull-up and sink on the loop node settled VTAIL in 6 to 13 ns instead of 15 to 26,} 4770 1760 0 0 0.25 0.25 {}
+T {No loop boost during PRE: a switched 4x pull-up and sink on the loop node settled VTAIL in 6 to 13 ns,} 4770 1760 0 0 0.25 0.25 {}
 T {but with it the whole macro's operating point at fast_hot did not converge in any of five gatings (doc/failures.md, section 7)} 4770 1790 0 0 0.25 0.25 {}
