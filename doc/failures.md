@@ -350,6 +350,26 @@ rshunt) and .nodeset on the loop and boost nodes did not help. Fix: no boost. VT
 (bias_start, schematic), against 9.6 to 11.9 and 12.4 to 19.3 ns with the boost; both rows were missed
 before and stay pending.
 
+**Without the boost the amplitude crept past 40 ns.** With the 100 µA pull-up alone the loop charged the
+gate filter so slowly that the tank current at slow_cold still rose from 30.3 to 35.7 mA between 22 and
+40 ns, and osc refused its run (7.7 % envelope spread in the last 10 ns against 1 %). A 200 µA pull-up
+with an 8× sink left 1.7 %. Fix: a 300 µA pull-up (MP_TAIL 30 µm) with a 12× sink (MN_SINK 24 µm), the
+pull-up mirror's diode branch halved to 200 µA so that the bias current stays at 3.83 mA at tt, and the
+loop node's own capacitor raised from 9.6 to 15 pF, since 9.6 pF left the VTAIL loop 40 to 45 degrees
+of margin (bias_loop); with 15 pF it reads 52.9, 55.7 and 51.5 degrees at tt, slow_cold and fast_hot.
+osc at slow_cold then gives 37.06 mA and a t90 of 18.4 ns; bias_start gives VTAIL 11.9, 12.1 and
+7.5 ns and VB 19.7, 20.0 and 15.0 ns (signoff sim, schematic).
+
+**rshunt = 1e12 turned against core_noise.** With the new loop, the local sign-off run (schematic, every
+bench, rshunt = 1e12 as section 6 left it) lost 4 of core_noise's 32 points at fast_hot (all at
+|sin θ| = 0.88 of the port sweep) and took the transient fallback at 8 of them at slow_cold, where the
+fallback's points read f_noise 9.1 instead of about 4.2 and −110.96 dBc/Hz. Without rshunt (signoff sim
+with the option line alone changed) core_noise converges at all 32 points at fast_hot, −112.61 dBc/Hz,
+and at slow_cold takes the fallback at 2 points and reads −112.64; tune at fast_hot and the fm_noise
+operating points at fast_hot converge too. Fix: rshunt removed from the sign-off options. The whole
+macro's operating point stays sensitive to small changes of the bias (sections 6 and 7), and the
+slow_cold core_noise figure still rests on 2 fallback points.
+
 **An .ic on the core's bases sends the operating point to the fallback.** tune and push started their
 oscillation from an .ic 0.15 V either side of the bases' rest. At fast_hot, the operating point that holds
 those nodes failed even with the .ic at the rest values, while the plain operating point of the same
@@ -394,3 +414,20 @@ scratch copies of fm_noise with the balanced cell read varactor lines −121.9 d
 +0.12 V, middle_x 0.30 V at slow_cold, where the lines hold 0, 0 and 0.36 V after tens of µs). Not
 mended here: fm_noise is not this block's file; a two-sided or ≤ 10 mV middle probe would measure the
 slope that the noise sees. fast_hot was not run (the whole macro's operating point fails there).
+
+## 9. Plate reference supply slope
+
+**The third attempt on VVAR's supply slope.** VVAR is an IREF copy (MN_VVAR_REF, 8/0.5 µm on the
+filtered IREF) folded by a PMOS mirror (10/1 µm) into rppd. A bias-only operating point at 1.14 and
+1.26 V (scratch, tt) shows where the 294 mV/V comes from: the NMOS copy's current moves 5.5 % (90.8 to
+95.8 µA) as its drain follows VCC from 0.28 to 0.38 V, and the PMOS copy's ratio moves 0.7 % as its own
+V_SD follows VCC. Widening the PMOS pair to 40 µm left the slope at 230 to 332 mV/V, and a long-channel
+NMOS copy (32/2 and 64/4 µm) carried twice the current and read 700 to 1060 mV/V. A self-cascode (a
+wider NMOS of 16 to 64 µm on the same gate above the copy) cut the NMOS part fourfold, 66 to 110 mV/V
+over the corners with 64 µm, but VVAR fell to 0.50 to 0.54 V and the PMOS ratio's 36 mV/V stays. With
+the cascode (126 mV/V) and the regulated cascode (23 to 108 mV/V) of section 6, this is the third
+attempt; none was built, and bias_vvar_supply stays pending. Meeting 20 mV/V at 1.14 V needs both
+copies cascoded from VCC-independent gates, or the plate reference taken from a node the loop already
+holds (the VTAIL loop node), which moves the plates to 0.48 to 0.67 V over the corners and needs the
+bank's oxide and loss rows rerun there.
+
