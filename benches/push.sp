@@ -6,6 +6,11 @@ push  supply pushing, lowest and highest bands
 .include $ROOT/spice/srvco_choke.spice
 .include $ROOT/spice/srvco.spice
 
+* 1 pA/V shunts on every node: without them the operating point at fast_hot
+* fails through every homotopy (sign-off run without them, doc/failures.md,
+* section 7); core_noise, which they break at fast_hot, runs without them
+.option rshunt=1e12
+
 * supply, set per point; a 10 mV step for the dynamic figure
 vsup  vsup 0 pwl(0 1.2 15n 1.2 15.1n 1.21)
 rsup  vsup vcc 10m

@@ -366,7 +366,9 @@ bench, rshunt = 1e12 as section 6 left it) lost 4 of core_noise's 32 points at f
 fallback's points read f_noise 9.1 instead of about 4.2 and −110.96 dBc/Hz. Without rshunt (signoff sim
 with the option line alone changed) core_noise converges at all 32 points at fast_hot, −112.61 dBc/Hz,
 and at slow_cold takes the fallback at 2 points and reads −112.64; tune at fast_hot and the fm_noise
-operating points at fast_hot converge too. Fix: rshunt removed from the sign-off options. The whole
+operating points at fast_hot converge too. The second local sign-off run without rshunt then lost push's fast_hot operating point (transient
+fallback failed), which the first run, with rshunt, had found. Fix: rshunt removed from the sign-off
+options and kept in push's own deck. The whole
 macro's operating point stays sensitive to small changes of the bias (sections 6 and 7), and the
 slow_cold core_noise figure still rests on 2 fallback points.
 
