@@ -291,6 +291,7 @@ slow_cold.
        transmission gate that opens over about 0.5 µs; the loop has a 300 µA pull-up and 15 pF of its
        own (a switched boost while the short held the filter kept the fast_hot operating point of the
        whole macro from converging)
-     - fm_noise VTAIL 0.35 and 0.23 nV/√Hz, references term −123.7 and −123.2 dBc/Hz; rows
+     - fm_noise VTAIL 0.35, 0.23 and 0.54 nV/√Hz at tt, slow_cold and fast_hot; rows ``fm_references``
+       (−123.9, −122.9 and −118.7 dBc/Hz, pending: VB, not VTAIL, dominates),
        ``bias_vtail_phase_margin``, ``bias_tail_overshoot``, ``filter_release_step``, ``startup``
 

@@ -47,34 +47,64 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The table below gives the figures of the whole circuit from the sign-off run of the schematic netlists
-(`.ci/run` on a clean clone at commit "Bias: filter short back on PRE", every block as transistors, no
-extracted layout, wall time 1482 s). Nothing here comes from the model, which is not built yet.
+The tables below give the figures of the whole circuit from the sign-off run of the schematic netlists
+(`.ci/run` on a clean clone at commit "push keeps rshunt in its own deck: without it the fast_hot operating point fails", every block as transistors, no extracted layout,
+wall time 2379 s). Nothing here comes from the model, which is not built yet.
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 10.044 | | | 9.6 to 10.4 at tt, met |
-| tank-current amplitude (mA) | 36.8 | 35.8 | 36.7 | at least 20, met |
-| output swing (mVpp differential) | 555 | 508 | 563 | at least 300, met |
-| enable to 90 % of final amplitude (ns) | 13.7 | 16.8 | 12.8 | at most 20, met |
-| limiter-diode peak current, one side, last 10 ns (mA) | 21.0 | 20.3 | 19.9 | printed |
-| peak V_CE of any npn13G2 at 1.26 V (V) | 1.01 | 1.07 | 0.92 | at most 1.5, met |
-| DC power (mW) | 127.6 | | | at most 140 at tt, met |
-| lowest frequency at the tune ends (GHz) | 9.10 | 8.90 | 9.33 | at most 9.6, met |
-| highest frequency at the tune ends (GHz) | 10.94 | 10.72 | 11.17 | at least 10.4, met |
-| least overlap of adjacent bands (MHz) | 255 | 115 | 377 | at least 0, met |
-| supply pushing, bands 00 and 11 (MHz/V) | 85.2 | 85.5 | 84.5 | at most 100, met |
-| supply pushing after a 10 mV step, printed (MHz/V) | 899 | 611 | 728 | none |
+| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.804 |  |  | 9.6 to 10.4 at tt, met |
+| tank-current amplitude (mA) | 38.2 | 37.1 | 35.8 | at least 20, met |
+| output swing (mVpp differential) | 563 | 518 | 539 | at least 300, met |
+| enable to 90 % of final amplitude (ns) | 15.4 | 18.4 | 12.9 | at most 20, met |
+| limiter-diode peak current, one side, last 10 ns (mA) | 21.7 | 21.1 | 19.5 | printed |
+| peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | 1.06 | 0.91 | at most 1.5, met |
+| DC power (mW) | 129.7 |  |  | at most 140 at tt, met |
+| lowest frequency at the tune ends (GHz) | 9.05 | 8.87 | 9.27 | at most 9.6, met |
+| highest frequency at the tune ends (GHz) | 10.88 | 10.63 | 11.10 | at least 10.4, met |
+| least overlap of adjacent bands (MHz) | 276 | 115 | 419 | at least 0, met |
+| supply pushing, bands 00 and 11 (MHz/V) | 59.2 | 81.8 | 45.7 | at most 100, met |
+| supply pushing after a 10 mV step, printed (MHz/V) | 621 | 548 | 911 | none |
 
-The slow_cold corner at 1.26 V (run for the V_CE row) gives 35.2 mA, 520 mVpp and a t90 of
-15.5 ns. All 10 fixed-seed mismatch samples at tt finish, with 31.5 to 37.8 mA and 471 to
-568 mVpp, so both mismatch rows are met. Across the fall of PRE, which opens the reference filter's short
-and releases the varactor precharge (45.4 and 68.6 ns after EN at fast_hot and slow_cold), the tank
-amplitude moves by 0.25 and 0.09 % (filter_release, started by a single kick instead of noise). The
-dynamic pushing is the varactor's megohm nodes seeing a fast supply step through the X/Y common mode. Phase noise, interior coverage and the
-model's agreement wait for the model. The coverage and swing rows bind on the extracted layout, which is
-not drawn yet, and the schematic figures above stand in until then. IREF stays on its diode while the
-macro is disabled, which keeps the reference filter charged before EN.
+The slow_cold corner at 1.26 V (run for the V_CE row) gives 36.6 mA, 531 mVpp and a t90 of
+17.7 ns. All 10 fixed-seed mismatch samples at tt finish, with 36.6 to 40.9 mA and 544 to
+600 mVpp, so both mismatch rows are met. Across the fall of PRE, which opens the reference filter's
+short and the tails' gate-filter short (45.1 and 68.3 ns after EN at fast_hot and slow_cold), the
+tank amplitude moves by 0.44 and 0.38 % (filter_release, started by a single kick instead of
+noise). The dynamic pushing is the varactor's megohm nodes seeing a fast supply step through the X/Y
+common mode. Interior coverage, the phase-noise row and the model's agreement wait for the model. The
+coverage and swing rows bind on the extracted layout, which is not drawn yet, and the schematic figures
+above stand in until then. IREF stays on its diode while the macro is disabled, which keeps the
+reference filter charged before EN.
+
+### Phase-noise budget (estimate from .noise)
+
+Each term below is an estimate from ngspice .noise on the schematic, at 1 MHz offset, from the same run.
+core_noise takes the core port's noise at 10 GHz, weighted by cos²θ over a DC sweep of one cycle, through
+the tank. fm_noise takes each bias node's noise at 1 MHz in the whole macro at rest, times its df/dv,
+which is stepped in the oscillating macro and set against an unstepped run from the same kick (band 00,
+VTUNE 0.725 V, where K is steepest), and adds the powers within each path. The specification's −110 dBc/Hz
+row is judged on the model, which is not built, so this table is the only phase-noise figure today.
+
+| term at 1 MHz (dBc/Hz) | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|
+| core and tank, cos² weighted (core_noise) | −113.6 | −112.6 | −112.6 | at most −112.5 |
+| varactor lines (fm_noise) | −125.1 | −121.6 | −120.4 | at most −120 |
+| X/Y common mode (fm_noise) | −123.4 | −125.0 | −121.7 | at most −123 |
+| bank plates (fm_noise) | −125.0 | −126.5 | −123.1 | at most −120 |
+| references: VTAIL, VB, tails (fm_noise) | −123.9 | −122.9 | −118.7 | at most −123 |
+| frequency noise, sum of the four (fm_noise) | −118.3 | −117.6 | −114.6 | printed |
+| core and frequency noise together | −112.3 | −111.4 | −110.5 | −110 (phase_noise, judged on the model) |
+| (X+Y)/2 at rest (nV/√Hz) | 1.00 | 0.84 | 1.15 | at most 0.8 |
+
+The two terms together reach −110.49 dBc/Hz at fast_hot, just above the −110.5 dBc/Hz that calls for
+the core's margin (I0 toward 40 mA with I_B ≥ 1.12 I0, and the capacitor branches' loss); that step was
+not taken in this stop. The larger part at fast_hot is frequency noise:
+- references: VB carries 0.82 nV/√Hz (R_X's thermal noise and the V_x sink's flicker) and moves f by
+  1.78 GHz/V;
+- common mode: (X+Y)/2 carries 1.15 nV/√Hz and moves f by 1.02 GHz/V through the varactor's DC blocks.
+
+Both rows stand in the pending list with their analysis.
 
 ## 4. Block benches
 
@@ -83,43 +113,56 @@ Each leaf has its own bench in `benches/`, whose figures are the project's own r
 
 | bench | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|---|
-| core_ac | Re Z of the core port at 10 GHz (ohm) | −5.11 | −4.72 | −5.27 | at most −4.6, met |
-| core_ac | collector current of one side (mA) | 43.2 | 42.9 | 43.6 | 42.5 to 47.5, met |
-| core_ac | port noise at the operating point (nV/√Hz) | 0.431 | 0.378 | 0.486 | printed |
-| core_vi | amplitude cancelling 3.45 ohm (mA) | 37.9 | 35.7 | 38.4 | 36 to 38 at tt, 30 to 40, met |
-| core_vi | limiter-diode peak current (mA) | 19.5 | 18.5 | 18.9 | at least 2, met |
-| core_vi | follower emitter at the trough (V) | 0.271 | 0.158 | 0.404 | at least 0.15, met |
-| core_vi | tail current at the trough (% of DC) | 92.8 | 91.0 | 93.4 | at least 90, met |
-| core_vi | V_CE,min and V_BC,max of a follower (V) | 0.34, 0.52 | 0.46, 0.45 | 0.22, 0.56 | printed |
-| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.71 | −114.34 | −112.80 | at most −112.5, met |
-| core_modes | ring ratio of the kicked core with its chokes and no tank | < 1e-6 | < 1e-6 | < 1e-6 | at most 0.01, met |
-| bias_start | VTAIL settling after EN (ns) | 5.99 | 8.31 | 5.29 | at most 6, open at slow_cold |
-| bias_start | VB settling after EN (ns) | 11.9 | 14.1 | 11.3 | at most 6, open |
+| core_ac | Re Z of the core port at 10 GHz (ohm) | −5.11 | −4.73 | −5.25 | at most −4.6, met |
+| core_ac | collector current of one side (mA) | 43.1 | 43.0 | 43.2 | 42.5 to 47.5, met |
+| core_ac | port noise at the operating point (nV/√Hz) | 0.430 | 0.378 | 0.486 | printed |
+| core_vi | amplitude cancelling the tank loss (mA) | 37.3 | 35.6 | 37.3 | 36 to 38 at tt, 30 to 40, met |
+| core_vi | limiter-diode peak current (mA) | 19.1 | 18.4 | 18.2 | at least 2, met |
+| core_vi | follower emitter at the trough (V) | 0.274 | 0.159 | 0.408 | at least 0.15, met |
+| core_vi | tail current at the trough (% of DC) | 92.9 | 91.0 | 93.6 | at least 90, met |
+| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.61 | −112.64 | −112.61 | at most −112.5, met |
+| core_modes | ring ratio of the kicked core with its chokes and no tank | 2.6e-07 | 3.8e-07 | 1.9e-07 | at most 0.01, met |
+| bias_start | VTAIL settling after EN (ns) | 11.9 | 12.1 | 7.5 | at most 6, open |
+| bias_start | VB settling after EN (ns) | 19.7 | 20.0 | 15.0 | at most 6, open |
 | bias_start | filtered IREF settling after EN (ns) | 0 | 0 | 0 | at most 6, met |
-| bias_start | end of the VTAIL preset after EN (ns) | 4.7 | 6.1 | 3.7 | 4 to 5, open |
-| bias_start | tail current at the end of the preset (% of final) | 95.9 | 86.7 | 104.8 | 98 to 102, open |
-| bias_start | tail current overshoot (%) | 4.7 | 2.4 | 5.0 | at most 5, met |
-| bias_start | precharge release after EN (ns) | 54.1 | 67.8 | 44.4 | 40 to 80, met |
-| bias_start | bias cell supply current (mA) | 3.42 | 3.33 | 3.51 | at most 4 at tt, met |
-| bias_loop | VVAR loop phase margin (degrees) | 60.7 | 71.0 | 83.6 | at least 45, met |
-| bias_loop | VTAIL loop phase margin (degrees) | 69.1 | 70.1 | 69.3 | at least 45, met |
-| bank | bit 0 and bit 1 steps (fF) | 35.4, 71.0 | 41.2, 82.7 | 29.8, 59.8 | at least 28 and 56, met |
-| bank | series resistance at code 11 (ohm) | 0.21 | 0.21 | 0.24 | at most 0.3, met |
-| bank | largest oxide voltage at ±0.8 V (V) | 1.20 | 1.14 | 1.26 | at most 1.32, met |
-| var | capacitance change over VTUNE (fF) | 75.4 | 72.4 | 77.0 | at least 62, met |
-| var | bias noise at 1 MHz (nV/√Hz) | 1.30 | 1.07 | 1.60 | at most 1.6, met |
+| bias_start | end of the VTAIL preset after EN (ns) | 4.4 | 5.7 | 3.5 | 4 to 5, open |
+| bias_start | tail current at the end of the preset (% of final) | 72.0 | 65.6 | 89.5 | 98 to 102, open |
+| bias_start | tail current overshoot (%) | 0.77 | 0.50 | 1.06 | at most 5, met |
+| bias_start | VVAR settling after EN (ns) | 5.9 | 7.7 | 5.0 | at most 10, met |
+| bias_start | precharge release after EN (ns) | 53.6 | 67.2 | 44.1 | 40 to 80, met |
+| bias_start | V_x = VCC − VB (mV) | 25.1 | 21.9 | 27.4 | 20 to 45, met |
+| bias_start | bias cell supply current (mA) | 3.83 | 3.72 | 3.93 | at most 4 at tt, met |
+| bias_start | VVAR supply slope (mV/V) | 294 | 331 | 258 | at most 20, open |
+| bias_loop | VTAIL loop phase margin (degrees) | 52.9 | 55.7 | 51.5 | at least 45, met |
+| bank | bit 0 step (fF) | 34.8 | 40.5 | 29.2 | at least 28, met |
+| bank | bit 1 step (fF) | 70.4 | 82.0 | 59.1 | at least 56, met |
+| bank | series resistance at code 11 (ohm) | 0.206 | 0.205 | 0.234 | at most 0.3, met |
+| bank | largest oxide voltage at ±0.8 V (V) | 1.203 | 1.144 | 1.263 | at most 1.32, met |
+| bank | ON-plate voltage (mV) | 0.1 | 0.0 | 1.0 | printed |
+| var | capacitance change over VTUNE (fF) | 77.2 | 73.9 | 79.3 | at least 62, met |
+| var | largest oxide voltage (V) | 1.039 | 1.019 | 1.034 | at most 1.32, met |
+| var | bias noise at 1 MHz (nV/√Hz) | 0.82 | 0.65 | 1.06 | at most 1.6, met |
+| var | common node 50 ns after EN, from VTUNE (mV) | 2.78 | 2.42 | 4.14 | at most 5, met |
+| var | largest oxide voltage through the EN step (V) | 1.247 | 1.248 | 1.243 | at most 1.32, met |
+| var | branch loss referred to the tank current (ohm) | 0.235 | 0.233 | 0.238 | share 0.15, open (pending list) |
+| var | middle node's pull against the outer node's (%) | −0.7 | −2.0 | 1.6 | printed |
 
 The core_noise bench sweeps a DC port current over a full cycle of I0·sinθ in 32 steps, weights the port's
 .noise at 10 GHz by cos²θ, and takes I0 from the describing function at the tank loss it measures itself
-(3.46, 3.44 and 3.47 ohm with the bank, varactor and buffer). Loads give 50 to 56 % of the weighted noise,
-followers 33 to 41 %, base feeds 7 to 8 %, tails under 1 %. At slow_cold, 2 of the 32 points reach
-their operating point only through ngspice's transient fallback, and the sign-off prints a note for it
-(doc/failures.md, section 4).
+(3.47, 3.45 and 3.48 ohm with the bank, varactor and buffer). At tt and fast_hot, loads give 54 to 56 % of
+the weighted noise, followers 33 to 35 %, base feeds 8 %, tails under 1 %. At slow_cold, 2 of the 32 points
+reach their operating point only through ngspice's transient fallback, and the sign-off prints a note for
+it. Their shares (tails 13 %, chokes 12 %, filter 8 %) and the noise factor there (6.2 against 4.2) are out
+of line with the other corners, so the slow_cold figure rests on those two points (doc/failures.md,
+section 7).
 
 The bias presets VTAIL for a one-shot after EN from a cascoded master of tail fingers, and the replica
-loop takes over at its end. The whole circuit starts within the 20 ns row at every corner with it, while
-VTAIL at slow_cold, VB at every corner, the one-shot's length and the tails' current at its end
-still miss their own rows (doc/failures.md, section 4).
+loop takes over at its end with a 300 µA pull-up. The whole circuit starts within the 20 ns row at every
+corner. These still miss their own rows (doc/failures.md, sections 4, 6, 7 and 9):
+- VTAIL and VB settling;
+- the one-shot's length;
+- the tails' current at the end of the preset;
+- VVAR's supply slope.
 
 ## 5. Sign-off
 

@@ -416,6 +416,10 @@ scratch copies of fm_noise with the balanced cell read varactor lines −121.9 d
 +0.12 V, middle_x 0.30 V at slow_cold, where the lines hold 0, 0 and 0.36 V after tens of µs). Not
 mended here: fm_noise is not this block's file; a two-sided or ≤ 10 mV middle probe would measure the
 slope that the noise sees. fast_hot was not run (the whole macro's operating point fails there).
+After the merge, fm_noise steps the middle node up by about 30 mV and then down by twice that and takes
+the centred slope, against an unstepped run; the clean-clone sign-off run of commit "push keeps rshunt in
+its own deck" reads the middle node at −8.2, −31.5 and −17.5 MHz/V and the varactor lines at −125.1,
+−121.6 and −120.4 dBc/Hz at tt, slow_cold and fast_hot (fm_var_lines met, 0.4 dB of margin at fast_hot).
 
 ## 9. Plate reference supply slope
 
