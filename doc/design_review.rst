@@ -259,25 +259,29 @@ slow_cold.
      - the off plates are a noisy tuning input
      - high
      - 10 Mohm rhigh lines in 16 pieces a plate; the plates read 6.7 to 12.9 nV/√Hz at tt
-     - fm_noise plates term −124.5 and −125.7 dBc/Hz at tt and slow_cold (not in the sign-off)
+     - row ``fm_plates``: −125.0, −126.5 and −123.1 dBc/Hz at tt, slow_cold and fast_hot (clean-clone
+       sign-off run of commit "push keeps rshunt in its own deck", schematic)
    * - R23
      - the X/Y common mode carries the references' noise into the varactor
      - high
      - the tails' gates behind 1.2 Mohm and 56 pF (R33), R_X halved with twice its sink, the IREF
        filter doubled to 19 pF; (X+Y)/2 from 4.96 to 1.00 nV/√Hz at tt
-     - fm_noise common-mode term −124.1 and −124.9 dBc/Hz; (X+Y)/2 row of 0.8 nV/√Hz missed (1.00 and
-       0.84), the base feeds and R_X are left
+     - rows ``fm_common_mode`` (−123.4, −125.0, −121.7 dBc/Hz) and ``fm_common_mode_noise`` (1.00,
+       0.84, 1.15 nV/√Hz), both pending at fast_hot and the second everywhere: the base feeds, R_X and
+       the V_x sink are left (same run)
    * - R25
      - the shortcut K²S_v/(4Δf²) undercounts the common node
      - medium
-     - every node's df/dv stepped in the oscillating macro; the middle nodes turn out not to cancel
-       (−55 to −145 MHz/V)
-     - fm_noise lines term −117.4 and −108.6 dBc/Hz against −120 (not in the sign-off)
+     - every node's df/dv stepped in the oscillating macro against an unstepped run; the middle
+       nodes did not cancel until a 40 fF cap from X/Y balanced the stack, and their slope is the
+       centred one (−8.2 to −31.5 MHz/V)
+     - row ``fm_var_lines``: −125.1, −121.6 and −120.4 dBc/Hz (same run); var prints the middle
+       node's balance (−0.7 to +1.6 %)
    * - R29
      - the FM paths miss their budgets once the lines' capacitance is counted
      - high
      - minimum-width rhigh plate lines; 10 pF DC blocks with long rhigh lines; plates at ≈ 0.6 V
-     - fm_noise rows (not in the sign-off); ``var_noise`` (0.69 to 1.10 nV/√Hz)
+     - the five fm_noise rows at every corner (same run); ``var_noise`` (0.65 to 1.06 nV/√Hz)
    * - R30
      - ON plates lifted by the switches' gate current through 10 Mohm
      - high
