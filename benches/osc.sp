@@ -29,8 +29,13 @@ xrl   outp outn 0 rsil w=1e-6 l=13e-6
 xclp  outp 0 cparasitic c=20f
 xcln  outn 0 cparasitic c=20f
 
-* start-up seed: the load's thermal noise, sqrt(4kT/100) over 500 GHz
-iseed 0 outp dc 0 trrandom(2 1p 0 9.1u 0)
+* start-up seed: the load's thermal noise, sqrt(4kT/100) over 25 GHz (a new
+* Gaussian value every 20 ps, so the density 4kT/100 reaches past the
+* 10 GHz it seeds). A value every 1 ps, with 9.1 uA over 500 GHz, put a breakpoint
+* every picosecond and 180,000 time points into the run; the 0.5 ps step
+* limit keeps the frequency within 1 MHz of that run at tt (doc/failures.md,
+* section 11).
+iseed 0 outp dc 0 trrandom(2 20p 0 2.04u 0)
 
 .save i(vsup) v(vsup) v(outp) v(outn) v(xdut.e1) v(xdut.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 + v(xdut.xcore.t1) v(xdut.xcore.t2) v(vcc) @l.xdut.xind.l1[i]
@@ -38,7 +43,7 @@ iseed 0 outp dc 0 trrandom(2 1p 0 9.1u 0)
 
 .control
 set num_threads=1
-tran 1p 40n 0 2p
+tran 1p 40n 0 0.5p
 let itank = @l.xdut.xind.l1[i]
 let vout = v(outp) - v(outn)
 let psup = -i(vsup) * v(vsup)

@@ -437,3 +437,80 @@ copies cascoded from VCC-independent gates, or the plate reference taken from a 
 holds (the VTAIL loop node), which moves the plates to 0.48 to 0.67 V over the corners and needs the
 bank's oxide and loss rows rerun there.
 
+
+## 10. A resistor V_x sink (third attempt on VB, not built)
+
+The figures below come from scratch decks of the whole macro (operating point and .noise at 1 MHz, copies
+of the fm_noise, tune, push and core_noise decks under build/run, schematic) and from `signoff sim` runs of
+bias_start, fm_noise, tune, push, osc, core_noise, core_ac, core_vi, core_modes and bias_loop on the
+schematic netlists with the sink below; none comes from the model or an extracted layout.
+
+**The V_x sink is VB's second noise source.** VB = VCC − V_x is set by a 96/0.5 µm NMOS mirror of the
+filtered IREF (1.55 mA with the bases' current) into R_X (16 ohm). At 1 MHz VB reads 0.73, 0.62 and
+0.82 nV/√Hz at tt, slow_cold and fast_hot: R_X's own 0.51 to 0.60, the sink's flicker and thermal
+current through R_X 0.42 to 0.48, and the IREF filter's resistors through the sink's gate 0.18
+(clean-clone sign-off run of the last stop, fm_noise). No filter can sit between VB and the bases.
+
+**The resistor sink.** Tried: the sink as 730 ohm of rsil (2 × 230 µm) behind an 80/0.13 µm PMOS enable
+switch in triode (gate on enable_n, about 19 ohm), so V_x = VCC·R_X/(R_X + R_VX) plus the bases' current
+in R_X; a resistor of R_X's kind keeps V_x free of the rsil corner and of temperature, and it follows VCC
+at 2 %. Its noise current is √(4kT/730) = 4.8 pA/√Hz, 0.07 nV/√Hz at VB. V_x read 24.6, 22.8 and 26.0 mV
+(bias_start; 25.1, 21.9 and 27.4 with the MOS sink) and the bias current 3.79 mA at tt. VB then read
+0.52, 0.44 and 0.60 nV/√Hz, all but 0.07 of it R_X's own, and (X+Y)/2 0.88, 0.73 and 1.02 (fm_noise).
+The fm_noise terms at tt, slow_cold and fast_hot: references −126.3, −122.9 and −120.6 dBc/Hz, X/Y
+common mode −124.5, −126.2 and −122.8, varactor lines −124.5, −121.8 and −120.6, plates −124.9, −126.5
+and −123.3; with core_noise's −112.67 at fast_hot the two terms sum to about −110.9 dBc/Hz there.
+osc (tt, slow_cold, fast_hot), core_ac, core_vi, core_modes and bias_loop (fast_hot) and push
+(fast_hot, 42.6 MHz/V) kept their rows. The NMOS switch first tried above the resistor ran as a follower
+(its source at 0.59 V, V_x 12.5 mV); below it, in triode, V_x was right.
+
+**Why it is not built: the whole macro's operating point at fast_hot.** Every placement and split of the
+resistor left some fast_hot operating point that went from "temperature limiting function received NaN"
+through dynamic gmin, true gmin and source stepping to a failed transient fallback, where the MOS sink's
+decks converge:
+
+| sink variant | fast_hot operating points that failed |
+|---|---|
+| NMOS switch below one 226 to 240 µm resistor | the fm_noise deck's (scratch) |
+| PMOS switch above one 230 µm resistor | tune, 5 of 8 points (signoff sim and scratch) |
+| the same with a .nodeset on VB and VTAIL in tune | tune, other bands (signoff sim) |
+| the same with rshunt = 1e12 in tune | tune, band 10 (signoff sim) |
+| PMOS switch at 40 µm | 9 of the 13 tune, push and fm_noise points (scratch) |
+| the resistor as one 4 µm wide piece | 4 of the 13 (scratch) |
+| the resistor in two 115 µm pieces | push's band 00 at 1.26 V with rshunt; without rshunt all of tune, push and fm_noise converge at every corner (scratch), but core_noise's operating point failed (signoff sim) |
+
+A .nodeset of every self-heating HBT's thermal node at 0 made all 39 operating points of tune, push and
+fm_noise converge at the three corners with the single resistor (scratch), which agrees with section 7's
+finding that selft = 0 converges; but each tune point's 20 ns transient then took 5 to 8 minutes at
+fast_hot against about one, so it was not taken. The MOS sink stays. The resistor sink comes back once
+the operating point has a convergence aid that holds for every bench and leaves the transient alone.
+This is the third attempt on fm_references and fm_common_mode_noise (with sections 6's two), and its
+analysis says what is left even when built: at fast_hot R_X's own 0.60 nV/√Hz times ∂f/∂VB = 1.77 GHz/V
+is 1.15 of the references' 1.75 Hz²/Hz, and −123 needs R_X near 6 ohm for the same V_x, about 4 mA of
+sink current, beyond the bias-current row (3.79 of 4 mA); at slow_cold the tails' own drain-current noise
+(253 pA/√Hz each at 2.38 MHz/mA) carries 0.72 of 1.02 Hz²/Hz. For (X+Y)/2 the core's base feed
+resistors (0.43 to 0.50 nV/√Hz each) and R_X (0.47 to 0.55) remain.
+
+## 11. CI length
+
+**osc's seed set its length.** The whole-circuit start-up runs (16 in the sign-off) took 410 to 616 s
+each under the sign-off's eight-way load, 7,200 of its 15,070 bench-seconds, and CI ran 2,379 s against
+its 30 minutes. The seed, a Gaussian current of 9.1 µA drawn anew every 1 ps (the load's 4kT/100 over
+500 GHz), put a breakpoint every picosecond: 180,000 time points a run, where fm_noise's kicked runs
+take one point every 0.8 ps. Fix: a new value every 20 ps with 2.04 µA, the same density 4kT/100 to
+25 GHz, past the 10 GHz it seeds, and a 0.5 ps step limit, since the time step itself pulls the
+frequency: with the 20 ps seed, 2, 1 and 0.5 ps limits read 9.7899, 9.7967 and 9.8036 GHz at tt
+against 9.8031 with the 1 ps seed (osc, signoff sim, schematic with the resistor sink of section 10,
+38,000, 50,000 and 86,000 time points; the seed and step do not touch the bias). With 0.5 ps the tt
+run reads 38.02 mA, 559.9 mVpp and a t90 of 15.37 ns against 37.80 mA, 556.7 mVpp and 15.81 ns, and
+slow_cold 36.40 mA and 18.39 ns against 36.17 mA and 18.69 ns: the seed's draw moves t90 by a few tenths
+of a nanosecond. With the built MOS sink, slow_cold reads 37.30 mA, 520.8 mVpp and 18.13 ns against
+37.06 mA, 518 mVpp and 18.4 ns in the last stop's clean-clone run. A run takes about half as long.
+
+**fm_noise's schedule is not padding.** Each reference step keeps 6 ns after its 8 ns of settling, where
+the frequency window needs 2 ns and 10 cycles. A schedule ending at 78 ns (first step at 14 ns, 4 ns
+after each reference step's settling, against 85 ns) moved the middle node's centred slope at fast_hot
+from −17.5 to −24.3 MHz/V and the outer node's from 491.4 to 489.3 MHz/V, and fm_var_lines from
+−120.4 to −119.96 dBc/Hz, a miss (signoff sim, schematic, against the last stop's clean-clone run). The
+middle node's slope is small and read from the difference of two runs, so its figure depends on where
+the windows sit by about 7 MHz/V, 0.4 dB on the lines' term at fast_hot. The 85 ns schedule stays.
