@@ -260,7 +260,9 @@ slow_cold.
      - high
      - 10 Mohm rhigh lines in 16 pieces a plate; the plates read 6.7 to 12.9 nV/√Hz at tt
      - row ``fm_plates``: −125.0, −126.5 and −123.1 dBc/Hz at tt, slow_cold and fast_hot (clean-clone
-       sign-off run of commit "push keeps rshunt in its own deck", schematic)
+       sign-off run of commit "push keeps rshunt in its own deck", schematic; the clean-clone run of
+       commit "Pending: fm_references, fm_common_mode and fm_common_mode_noise name the third attempt"
+       reads the same fm_noise figures)
    * - R23
      - the X/Y common mode carries the references' noise into the varactor
      - high
@@ -268,7 +270,9 @@ slow_cold.
        filter doubled to 19 pF; (X+Y)/2 from 4.96 to 1.00 nV/√Hz at tt
      - rows ``fm_common_mode`` (−123.4, −125.0, −121.7 dBc/Hz) and ``fm_common_mode_noise`` (1.00,
        0.84, 1.15 nV/√Hz), both pending at fast_hot and the second everywhere: the base feeds, R_X and
-       the V_x sink are left (same run)
+       the V_x sink are left (same run); a resistor V_x sink read 0.88, 0.73 and 1.02 nV/√Hz and was
+       not built, since the whole macro's fast_hot operating point failed with it (signoff sim;
+       doc/failures.md, section 10)
    * - R25
      - the shortcut K²S_v/(4Δf²) undercounts the common node
      - medium
@@ -296,6 +300,7 @@ slow_cold.
        own (a switched boost while the short held the filter kept the fast_hot operating point of the
        whole macro from converging)
      - fm_noise VTAIL 0.35, 0.23 and 0.54 nV/√Hz at tt, slow_cold and fast_hot; rows ``fm_references``
-       (−123.9, −122.9 and −118.7 dBc/Hz, pending: VB, not VTAIL, dominates),
+       (−123.9, −122.9 and −118.7 dBc/Hz, pending: VB, not VTAIL, dominates; the resistor V_x sink
+       of doc/failures.md, section 10, read −126.3, −122.9 and −120.6 and was not built),
        ``bias_vtail_phase_margin``, ``bias_tail_overshoot``, ``filter_release_step``, ``startup``
 

@@ -48,16 +48,16 @@ The macro's pins are listed below.
 ## 3. Results
 
 The tables below give the figures of the whole circuit from the sign-off run of the schematic netlists
-(`.ci/run` on a clean clone at commit "push keeps rshunt in its own deck: without it the fast_hot operating point fails", every block as transistors, no extracted layout,
-wall time 2379 s). Nothing here comes from the model, which is not built yet.
+(`.ci/run` on a clean clone at commit "Pending: fm_references, fm_common_mode and fm_common_mode_noise name the third attempt", every block as transistors, no extracted layout,
+wall time 1808 s). Nothing here comes from the model, which is not built yet.
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
 | frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.804 |  |  | 9.6 to 10.4 at tt, met |
-| tank-current amplitude (mA) | 38.2 | 37.1 | 35.8 | at least 20, met |
-| output swing (mVpp differential) | 563 | 518 | 539 | at least 300, met |
-| enable to 90 % of final amplitude (ns) | 15.4 | 18.4 | 12.9 | at most 20, met |
-| limiter-diode peak current, one side, last 10 ns (mA) | 21.7 | 21.1 | 19.5 | printed |
+| tank-current amplitude (mA) | 38.4 | 37.3 | 36.0 | at least 20, met |
+| output swing (mVpp differential) | 566 | 521 | 543 | at least 300, met |
+| enable to 90 % of final amplitude (ns) | 15.0 | 18.1 | 12.6 | at most 20, met |
+| limiter-diode peak current, one side, last 10 ns (mA) | 21.8 | 21.2 | 19.6 | printed |
 | peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | 1.06 | 0.91 | at most 1.5, met |
 | DC power (mW) | 129.7 |  |  | at most 140 at tt, met |
 | lowest frequency at the tune ends (GHz) | 9.05 | 8.87 | 9.27 | at most 9.6, met |
@@ -66,9 +66,9 @@ wall time 2379 s). Nothing here comes from the model, which is not built yet.
 | supply pushing, bands 00 and 11 (MHz/V) | 59.2 | 81.8 | 45.7 | at most 100, met |
 | supply pushing after a 10 mV step, printed (MHz/V) | 621 | 548 | 911 | none |
 
-The slow_cold corner at 1.26 V (run for the V_CE row) gives 36.6 mA, 531 mVpp and a t90 of
-17.7 ns. All 10 fixed-seed mismatch samples at tt finish, with 36.6 to 40.9 mA and 544 to
-600 mVpp, so both mismatch rows are met. Across the fall of PRE, which opens the reference filter's
+The slow_cold corner at 1.26 V (run for the V_CE row) gives 36.8 mA, 535 mVpp and a t90 of
+17.6 ns. All 10 fixed-seed mismatch samples at tt finish, with 36.8 to 41.1 mA and 547 to
+604 mVpp, so both mismatch rows are met. Across the fall of PRE, which opens the reference filter's
 short and the tails' gate-filter short (45.1 and 68.3 ns after EN at fast_hot and slow_cold), the
 tank amplitude moves by 0.44 and 0.38 % (filter_release, started by a single kick instead of
 noise). The dynamic pushing is the varactor's megohm nodes seeing a fast supply step through the X/Y
@@ -97,14 +97,13 @@ row is judged on the model, which is not built, so this table is the only phase-
 | core and frequency noise together | −112.3 | −111.4 | −110.5 | −110 (phase_noise, judged on the model) |
 | (X+Y)/2 at rest (nV/√Hz) | 1.00 | 0.84 | 1.15 | at most 0.8 |
 
-The two terms together reach −110.49 dBc/Hz at fast_hot, just above the −110.5 dBc/Hz that calls for
-the core's margin (I0 toward 40 mA with I_B ≥ 1.12 I0, and the capacitor branches' loss); that step was
-not taken in this stop. The larger part at fast_hot is frequency noise:
-- references: VB carries 0.82 nV/√Hz (R_X's thermal noise and the V_x sink's flicker) and moves f by
-  1.78 GHz/V;
-- common mode: (X+Y)/2 carries 1.15 nV/√Hz and moves f by 1.02 GHz/V through the varactor's DC blocks.
-
-Both rows stand in the pending list with their analysis.
+The two terms together stand above −110.5 dBc/Hz at fast_hot. The references' term there is VB
+(0.82 nV/√Hz, of R_X's thermal noise and the V_x sink's flicker) times 1.78 GHz/V, and the common-mode
+term is (X+Y)/2 (1.15 nV/√Hz) times 1.02 GHz/V through the varactor's DC blocks; both rows
+stand in the pending list with their analysis. A resistor V_x sink cut VB to 0.60 nV/√Hz and the sum
+at fast_hot to about −110.9 dBc/Hz in `signoff sim` runs, but was not built: with it the whole macro's
+fast_hot operating point failed in tune or core_noise (doc/failures.md, section 10). The core's margin
+(I0 toward 40 mA with I_B ≥ 1.12 I0, and the capacitor branches' loss) was not taken yet.
 
 ## 4. Block benches
 

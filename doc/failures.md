@@ -505,7 +505,11 @@ against 9.8031 with the 1 ps seed (osc, signoff sim, schematic with the resistor
 run reads 38.02 mA, 559.9 mVpp and a t90 of 15.37 ns against 37.80 mA, 556.7 mVpp and 15.81 ns, and
 slow_cold 36.40 mA and 18.39 ns against 36.17 mA and 18.69 ns: the seed's draw moves t90 by a few tenths
 of a nanosecond. With the built MOS sink, slow_cold reads 37.30 mA, 520.8 mVpp and 18.13 ns against
-37.06 mA, 518 mVpp and 18.4 ns in the last stop's clean-clone run. A run takes about half as long.
+37.06 mA, 518 mVpp and 18.4 ns in the last stop's clean-clone run. A run takes about half as long: in
+the clean-clone run of commit "Pending: fm_references, fm_common_mode and fm_common_mode_noise name the
+third attempt" the 16 osc runs took 3,647 bench-seconds (86,500 time points each) and all benches
+11,298, fm_noise started 726 to 759 s in and ended last at 1,775 s, and CI ran 1,808 s, still 8 s over
+its 30 minutes; fm_noise at fast_hot (1,016 s, two 85 ns runs) is now the critical path.
 
 **fm_noise's schedule is not padding.** Each reference step keeps 6 ns after its 8 ns of settling, where
 the frequency window needs 2 ns and 10 cycles. A schedule ending at 78 ns (first step at 14 ns, 4 ns
