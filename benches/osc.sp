@@ -31,10 +31,10 @@ xcln  outn 0 cparasitic c=20f
 
 * start-up seed: the load's thermal noise, sqrt(4kT/100) over 25 GHz (a new
 * Gaussian value every 20 ps, so the density 4kT/100 reaches past the
-* 10 GHz it seeds). A value every 1 ps, with 9.1 uA over 500 GHz, put a breakpoint
-* every picosecond and 180,000 time points into the run; the 0.5 ps step
-* limit keeps the frequency within 1 MHz of that run at tt (doc/failures.md,
-* section 11).
+* 10 GHz it seeds). A value every 1 ps, with 9.1 uA over 500 GHz, put a
+* breakpoint every picosecond and 180,000 time points into the run; the
+* 0.5 ps step limit keeps the frequency within 1 MHz of that run at tt
+* (doc/failures.md, section 11).
 iseed 0 outp dc 0 trrandom(2 20p 0 2.04u 0)
 
 .save i(vsup) v(vsup) v(outp) v(outn) v(xdut.e1) v(xdut.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)

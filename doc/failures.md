@@ -484,7 +484,7 @@ fm_noise converge at the three corners with the single resistor (scratch), which
 finding that selft = 0 converges; but each tune point's 20 ns transient then took 5 to 8 minutes at
 fast_hot against about one, so it was not taken. The MOS sink stays. The resistor sink comes back once
 the operating point has a convergence aid that holds for every bench and leaves the transient alone.
-This is the third attempt on fm_references and fm_common_mode_noise (with sections 6's two), and its
+This is the third attempt on fm_references and fm_common_mode_noise (with section 6's two), and its
 analysis says what is left even when built: at fast_hot R_X's own 0.60 nV/√Hz times ∂f/∂VB = 1.77 GHz/V
 is 1.15 of the references' 1.75 Hz²/Hz, and −123 needs R_X near 6 ohm for the same V_x, about 4 mA of
 sink current, beyond the bias-current row (3.79 of 4 mA); at slow_cold the tails' own drain-current noise
@@ -504,7 +504,7 @@ against 9.8031 with the 1 ps seed (osc, signoff sim, schematic with the resistor
 38,000, 50,000 and 86,000 time points; the seed and step do not touch the bias). With 0.5 ps the tt
 run reads 38.02 mA, 559.9 mVpp and a t90 of 15.37 ns against 37.80 mA, 556.7 mVpp and 15.81 ns, and
 slow_cold 36.40 mA and 18.39 ns against 36.17 mA and 18.69 ns: the seed's draw moves t90 by a few tenths
-of a nanosecond. With the built MOS sink, slow_cold reads 37.30 mA, 520.8 mVpp and 18.13 ns against
+of a nanosecond. With the built MOS sink, slow_cold reads 37.30 mA, 520.8 mVpp and 18.13 ns (signoff sim) against
 37.06 mA, 518 mVpp and 18.4 ns in the last stop's clean-clone run. A run takes about half as long: in
 the clean-clone run of commit "Pending: fm_references, fm_common_mode and fm_common_mode_noise name the
 third attempt" the 16 osc runs took 3,647 bench-seconds (86,500 time points each) and all benches
@@ -518,3 +518,6 @@ from −17.5 to −24.3 MHz/V and the outer node's from 491.4 to 489.3 MHz/V, an
 −120.4 to −119.96 dBc/Hz, a miss (signoff sim, schematic, against the last stop's clean-clone run). The
 middle node's slope is small and read from the difference of two runs, so its figure depends on where
 the windows sit by about 7 MHz/V, 0.4 dB on the lines' term at fast_hot. The 85 ns schedule stays.
+fm_noise with reltol = 1e-3 in its own deck ran twice as fast at tt but moved the outer node's slope
+from 439.4 to 468.7 MHz/V and the lines' term from −124.54 to −123.89 dBc/Hz (signoff sim, schematic,
+with the resistor sink of section 10); the sign-off's 1e-4 stays.
