@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/srvco.toml
+CROSSINGS := crossings/srvco_crossings.toml
 CELLS   := srvco_core srvco_bias srvco_bank srvco_var srvco_buf
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCH   ?= osc
 CORNER  ?= tt
 
-.PHONY: all netlist test sim signoff pending clean
+.PHONY: all netlist test sim signoff crossings pending clean
 
 # whole circuit at typical, no mismatch samples
 all: netlist
@@ -35,6 +36,12 @@ sim: netlist
 # sign-off, every corner
 signoff: netlist
 	signoff run $(CONFIG)
+
+# block benches and osc at the crossing corners, outside CI
+# A FAIL verdict (exit 1) is a result to record, so only an unreadable
+# configuration (exit 2) stops make. The report stays in build/signoff/.
+crossings: netlist
+	signoff run $(CROSSINGS) $(SIGNOFF_FLAGS) || test $$? -eq 1
 
 pending:
 	@cat signoff/pending
