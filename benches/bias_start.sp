@@ -35,7 +35,7 @@ xwvvar vvar 0 cparasitic C=100f
 
 .tran 20p 150n
 .save v(vcc) v(en) v(vb) v(vtail) v(vvar) v(xbias.pre) i(vbias) i(vcore) i(vside1) i(vside2)
-+ v(xbias.preset) v(xbias.iref_quiet)
++ v(xbias.preset) v(xbias.iref_quiet) v(xbias.vtail_loop)
 
 .control
 set num_threads=1
@@ -48,6 +48,7 @@ let enable     = v(en)
 let precharge  = v(xbias.pre)
 let vcc_level  = v(vcc)[0]
 let half       = vcc_level / 2
+set supply_level = "$&vcc_level"
 let vtail_end  = v(vtail)[last]
 let vb_end     = v(vb)[last]
 let vvar_end   = v(vvar)[last]
@@ -158,6 +159,21 @@ alter @ven[pwl] = [ 0 1.26 1 1.26 ]
 op
 let vvar_slope_mv_per_v = abs(v(vvar) - $vvar_low) / 0.12 * 1e3
 echo "vvar_slope_mv_per_v = $&vvar_slope_mv_per_v"
+
+* ---- tails' gate leakage across the gate filter ---------------------
+* After PRE falls the tails' and sinks' gate current runs through the
+* 1.2 Mohm line; the filter takes tens of microseconds to show it, so it
+* is read from the enabled operating point at the corner's supply.
+alter vbias dc = $supply_level
+alter @ven[pwl] = [ 0 $supply_level 1 $supply_level ]
+op
+let pre_op = v(xbias.pre)
+if pre_op > 0.1 * $supply_level
+  echo "bias_start: PRE is high at the enabled operating point"
+  quit 1
+end
+let gate_leak_drop_mv = (v(xbias.vtail_loop) - v(vtail)) * 1e3
+echo "gate_leak_drop_mv = $&gate_leak_drop_mv"
 .endc
 
 .end
