@@ -42,7 +42,7 @@ xcln  outn 0 cparasitic c=20f
 ikick1 0 xdut.xcore.b1 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 ikick2 xdut.xcore.b2 0 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 
-.save @l.xdut.xind.l1[i] v(outp) v(outn) v(xdut.xcore.b1)
+.save @l.xdut.xind.l1[i] v(outp) v(outn)
 
 .control
 set num_threads=1
@@ -60,7 +60,7 @@ foreach code 00 11
     alter @ven[dc] = $supply
     alter vb1 dc = $&level
     alter vb0 dc = $&level
-    tran 2p 20n 0 2p
+    tran 2p 15n 0 2p
     let itank = @l.xdut.xind.l1[i]
     let vout = v(outp) - v(outn)
     set name = push_{$code}_{$supply}.dat
@@ -71,7 +71,7 @@ end
 
 * dynamic pushing: band 00, 10 mV supply step at 15 ns
 reset
-tran 2p 30n 0 2p
+tran 2p 25n 0 2p
 let itank = @l.xdut.xind.l1[i]
 let vout = v(outp) - v(outn)
 wrdata push_step.dat itank vout

@@ -37,7 +37,7 @@ xcln  outn 0 cparasitic c=20f
 ikick1 0 xdut.xcore.b1 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 ikick2 xdut.xcore.b2 0 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 
-.save @l.xdut.xind.l1[i] v(outp) v(outn) v(xdut.xcore.b1)
+.save @l.xdut.xind.l1[i] v(outp) v(outn)
 
 .control
 set num_threads=1
@@ -62,7 +62,7 @@ foreach code 00 01 10 11
     alter vb1 dc = $&level1
     alter vb0 dc = $&level0
     alter vtune dc = $tune
-    tran 2p 20n 0 2p
+    tran 2p 15n 0 2p
 
     let itank = @l.xdut.xind.l1[i]
     let vout = v(outp) - v(outn)

@@ -3,27 +3,44 @@
 # ----------------------------------------------------------------------
 """Prints coverage figures from the tune bench or pushing from the push bench.
 
-Every point must hold a settled oscillation (see measure.settled_amplitude);
-a dead or unsettled point refuses the whole bench.
+Every point must hold a settled oscillation over its last 5 ns: at least
+20 mA and flat within 1 %. A dead or unsettled point refuses the whole bench.
 """
 
 import argparse
 import pathlib
 import sys
 
-from srvco.measure import (MeasureError, SETTLE_WINDOW_S, frequency, print_figures,
-                           read_wrdata, settled_amplitude)
+import numpy as np
+
+from srvco.measure import (ENVELOPE_FLAT, ENVELOPE_MIN_A, MeasureError, cycle_envelope,
+                           frequency, fundamental, print_figures, read_wrdata)
 
 CODES = ("00", "01", "10", "11")
+WINDOW_S = 5e-9
 STEP_AT_S = 15e-9
 STEP_V = 0.01
 
 
+# The runs stop 15 ns after the kick, so the window is their last 5 ns
+# (50 cycles); the flatness test refuses a point still growing after 10 ns.
 def point(path):
-    """Frequency and tank-current amplitude of one settled run."""
+    """Frequency and tank-current amplitude of one run, refused unless settled."""
     time, (current, _) = read_wrdata(path, 2)
-    amplitude = settled_amplitude(time, current)
-    return frequency(time, current, time[-1] - SETTLE_WINDOW_S), amplitude
+    start = time[-1] - WINDOW_S
+    if start < time[0]:
+        raise MeasureError(f"{path.name}: run shorter than the {1e9 * WINDOW_S:g} ns window")
+    times, peaks = cycle_envelope(time, current)
+    last = peaks[times >= start]
+    if len(last) < 8:
+        raise MeasureError(f"{path.name}: too few half cycles in the window")
+    if np.min(last) < ENVELOPE_MIN_A:
+        raise MeasureError(f"{path.name}: tank current {1e3 * np.min(last):.2f} mA "
+                           f"below {1e3 * ENVELOPE_MIN_A:.0f} mA")
+    spread = (np.max(last) - np.min(last)) / np.mean(last)
+    if spread > ENVELOPE_FLAT:
+        raise MeasureError(f"{path.name}: tank-current envelope not flat: {100 * spread:.2f} % spread")
+    return frequency(time, current, start), fundamental(time, current, start)
 
 
 def coverage(spans):
@@ -68,7 +85,8 @@ def push(folder, low_supply, high_supply):
             table[code] = freq
     figures["pushing_mhz_per_v"] = pushing(low, high, high_supply - low_supply) / 1e6
 
-    # dynamic pushing: 10 mV step at 15 ns, 5 ns left for the core to follow
+    # dynamic pushing: 10 mV step at 15 ns, 5 ns left for the core to follow,
+    # then 5 ns read
     time, (current, _) = read_wrdata(folder / "push_step.dat", 2)
     before = time <= STEP_AT_S
     after = time >= STEP_AT_S + 5e-9

@@ -9,9 +9,10 @@ from srvco import bands
 STEP = 1e-12
 
 
-def write_run(path, frequency, amplitude=0.032, length=20e-9):
+def write_run(path, frequency, amplitude=0.032, length=15e-9, growth=0.0):
     time = np.arange(0, length, STEP)
-    current = amplitude * np.sin(2 * np.pi * frequency * time + 0.2)
+    envelope = amplitude * (1 + growth * time / length)
+    current = envelope * np.sin(2 * np.pi * frequency * time + 0.2)
     with open(path, "w") as handle:
         for moment, value in zip(time, current):
             handle.write(f"{moment:.9e} {value:.9e} {moment:.9e} {10 * value:.9e}\n")
@@ -67,6 +68,15 @@ def test_dead_point_refuses_the_bench(tmp_path, capsys):
     write_run(tmp_path / "tune_10_1.2.dat", 9.6e9, amplitude=0.004)
     assert bands.main(["tune", str(tmp_path)]) == 1
     assert "below" in capsys.readouterr().err
+
+
+def test_growing_point_refuses_the_bench(tmp_path, capsys):
+    for code, (f_low, f_high) in SPANS.items():
+        write_run(tmp_path / f"tune_{code}_0.dat", f_high)
+        write_run(tmp_path / f"tune_{code}_1.2.dat", f_low)
+    write_run(tmp_path / "tune_01_0.dat", 10.5e9, growth=0.05)
+    assert bands.main(["tune", str(tmp_path)]) == 1
+    assert "not flat" in capsys.readouterr().err
 
 
 def test_missing_point_refuses_the_bench(tmp_path):
