@@ -83,6 +83,8 @@ let found = 0
 let fraction = 0
 let amplitude = 0
 let ix = 0
+let j = 0
+let twin = 0
 let g = 0
 let listed = 0
 
@@ -211,21 +213,28 @@ destroy all
 * ======================================================================
 * DC port current over a period, weighted by cos^2
 * ======================================================================
-let k = 0
-while k < points
-  let ix = amplitude * sin(theta[k])
-  alter iport dc = $&ix
-  noise v(e1, e2) iport lin 1 10g 10g 1
-  let vn2[k] = onoise_spectrum^2
-  let part = vector(11) * 0
-  source core_noise_groups.ngs
-  let g = 0
-  while g < groups
-    let share[g] = share[g] + weight[k] * part[g]
-    let g = g + 1
+* Points k and 15 - k (and 16 + k and 31 - k) carry the same current and
+* weight, so each quarter's points are run once and counted twice.
+foreach quarter 0 16
+  let j = 0
+  while j < points / 4
+    let k = $quarter + j
+    let twin = $quarter + points / 2 - 1 - j
+    let ix = amplitude * sin(theta[k])
+    alter iport dc = $&ix
+    noise v(e1, e2) iport lin 1 10g 10g 1
+    let vn2[k] = onoise_spectrum^2
+    let vn2[twin] = vn2[k]
+    let part = vector(11) * 0
+    source core_noise_groups.ngs
+    let g = 0
+    while g < groups
+      let share[g] = share[g] + 2 * weight[k] * part[g]
+      let g = g + 1
+    end
+    destroy all
+    let j = j + 1
   end
-  destroy all
-  let k = k + 1
 end
 
 * ---- figures -----------------------------------------------------------
