@@ -521,3 +521,65 @@ the windows sit by about 7 MHz/V, 0.4 dB on the lines' term at fast_hot. The 85 
 fm_noise with reltol = 1e-3 in its own deck ran twice as fast at tt but moved the outer node's slope
 from 439.4 to 468.7 MHz/V and the lines' term from −124.54 to −123.89 dBc/Hz (signoff sim, schematic,
 with the resistor sink of section 10); the sign-off's 1e-4 stays.
+
+## 12. CI CPU time of the whole-circuit benches
+
+The figures below come from `signoff sim` runs of one bench at one corner on the schematic netlists of
+commit "Lock: slow_cold takes res bcs and fast_hot res wcs" (ngspice user plus system time under
+`/usr/bin/time`, one thread, the machine shared with other runs). Each change is set against a run of the
+unchanged deck at the same corner.
+
+| bench | tt before (s) | tt after (s) | fast_hot before (s) | fast_hot after (s) | change |
+|---|---|---|---|---|---|
+| tune | 399.2 | 298.4 | 275.8 | 194.3 | 15 ns runs, 5 ns window |
+| push | 472.9 | 363.6 | 118.9 | 98.0 | 15 ns static runs, step run to 25 ns |
+| core_noise | 195.5 | 161.0 | 759.1 | 461.9 | half the sweep points |
+| fm_noise | 959.0 | | | | unchanged |
+| filter_release | 318.2 | 317.3 | 416.4 | | unchanged (index searches tried at tt) |
+
+**tune and push ran longer than their windows need.** Every point settles from its kick well before 10 ns
+at tt: cut off at 15 ns and read over the last 5 ns, the tune points move by at most 0.2 MHz and 0.06 %
+in tank current, the overlap by 0.11 MHz, and push's static pushing from 59.18 to 58.42 MHz/V (1.3 %).
+The dynamic step run keeps its 10 ns before the step and its 5 ns of settling, and a 5 ns read after it
+moves the dynamic figure from 620.7 to 621.5 MHz/V. The flatness test (1 % over the window) still refuses
+a point that has not settled. The transients are identical to the unchanged decks' up to the new stop
+time (push at fast_hot, compared point for point), so the shorter runs lose nothing else. The unread
+base-voltage vector is no longer saved.
+
+**core_noise ran each sweep point twice.** The 32 angles of the cos²-weighted sweep are symmetric about
+90° and 270°, so points k and 15 − k (and 16 + k and 31 − k) carry the same port current and weight. Each
+pair is now run once and counted twice, and every printed figure is unchanged to six digits at tt. The
+saving is largest where operating points are slow: at fast_hot the sweep's points go through gmin and
+source stepping.
+
+**fm_noise has no slack in its schedule.** The step and rest runs make up 940 of its 956 s at tt (the 15
+.noise analyses take 14 s), and both run at the varactor's time step near its steepest point (0.72 ps on
+average, against 1.0 to 1.9 ps in tune), so the 2 ps limit binds on 1 % of the points. Set against the
+tt run, ending the vtail, vb and tail windows 1, 2 and 3 ns early (read from the same data) moved
+tail_mhz_per_ma by 2.6, 2.7 and 4.8 % and vtail's slope by 0.2, 0.5 and 2.7 %. The tail slope is as
+sensitive to its windows as the middle node's (section 11), so the schedule stays. The rest run cannot be
+dropped or cut short either, because its drift is 5 % of the middle and vtail shifts.
+
+**KLU for the transients, measured, not taken.** One tune point (band 00, VTUNE 0, tt, 20 ns) took 44.8 s
+with Sparse 1.3 and 40.0 s with `.option klu`, and read 12 kHz and 0.0002 % apart. Device evaluation is
+33 of its 45 s and the matrix factor and solve 9 s, so the solver can give about 10 %. It was not taken
+because KLU breaks .noise (fm_noise and core_noise run both), and its operating points at fast_hot could
+not be checked, as the next paragraph shows.
+
+**The vector index searches in filter_release** replaced four script loops over the run's 69,000 points.
+The figures were identical and the run took 317.3 s against 318.2 s, within the spread of runs on a
+shared machine, so the deck was left as it was. Its 82 ns stop covers slow_cold's release at 68 ns plus
+the 10 ns window. A run that stops 10 ns after PRE falls would save a fifth at tt and a third at fast_hot,
+but it was not tried.
+
+**fast_hot runs of the unchanged decks fail.** At the fast_hot corner as now locked (ff, 1.26 V, 105 °C,
+res wcs, cap bcs, hbt bcs), tune's kicked points do not oscillate (0.01 to 4.8 mA, tune_00_0 refused at
+0.45 mA), push's band 00 and 11 operating points at 1.14 V fail through every homotopy, and core_noise's
+operating point fails at 6 of its 32 sweep points (3 of the 16 now run), so none of the three gives its
+figures there. filter_release, started from EN, still reads 37.57 mA and a 0.04 % step. The changes
+leave these failures as they were, and their figures could be compared at tt only.
+
+Over the three corners the taken changes save about 13 to 16 CPU-minutes of CI, scaled from the runs
+above onto the review's bench-seconds (tune 25 %, push 23 %, core_noise 18 to 39 %), against the 45 that
+were sought. fm_noise and osc, which were not changed, hold 6,440 of the whole-circuit benches'
+10,600 bench-seconds.
