@@ -240,11 +240,11 @@ C {lab_pin.sym} 3850 -520 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3950 -550 0 0 {name=CPE2 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 3950 -580 0 0 {name=l187 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 3950 -520 0 0 {name=l188 sig_type=std_logic lab=VSS}
-T {tail filter: 10 pF at the drain, damped by 3 ohm against the choke loop} 1100 -150 0 0 0.3 0.3 {}
+T {tail filter: 10 pF at the drain, damped by 4.7 ohm against the choke loop (3.2 to 6.5 ohm over the corners)} 1100 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1150 -50 0 0 {name=CT1 model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -80 0 0 {name=lf1a sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1150 -20 0 0 {name=lf1b sig_type=std_logic lab=F1}
-C {sg13g2_pr/rsil.sym} 1250 -50 0 0 {name=RD1 w=20e-6 l=8.06e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1250 -50 0 0 {name=RD1 w=20e-6 l=12.09e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 -80 0 0 {name=lf1c sig_type=std_logic lab=F1}
 C {lab_pin.sym} 1250 -20 0 0 {name=lf1d sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1350 -50 0 0 {name=CPD1 model=cparasitic C=60f spiceprefix=X}
@@ -253,11 +253,11 @@ C {lab_pin.sym} 1350 -20 0 0 {name=lf1f sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1450 -50 0 0 {name=CPF1 model=cparasitic C=160f spiceprefix=X}
 C {lab_pin.sym} 1450 -80 0 0 {name=lf1g sig_type=std_logic lab=F1}
 C {lab_pin.sym} 1450 -20 0 0 {name=lf1h sig_type=std_logic lab=VSS}
-T {tail filter: 10 pF at the drain, damped by 3 ohm against the choke loop} 3500 -150 0 0 0.3 0.3 {}
+T {tail filter: 10 pF at the drain, damped by 4.7 ohm against the choke loop (3.2 to 6.5 ohm over the corners)} 3500 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 3550 -50 0 0 {name=CT2 model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3550 -80 0 0 {name=lf2a sig_type=std_logic lab=D2}
 C {lab_pin.sym} 3550 -20 0 0 {name=lf2b sig_type=std_logic lab=F2}
-C {sg13g2_pr/rsil.sym} 3650 -50 0 0 {name=RD2 w=20e-6 l=8.06e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3650 -50 0 0 {name=RD2 w=20e-6 l=12.09e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3650 -80 0 0 {name=lf2c sig_type=std_logic lab=F2}
 C {lab_pin.sym} 3650 -20 0 0 {name=lf2d sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3750 -50 0 0 {name=CPD2 model=cparasitic C=60f spiceprefix=X}
