@@ -78,6 +78,12 @@ let amplitude_ma     = after * 1e3
 let release_step_pct = 100 * abs(after - before) / before
 echo "release_ns = $&release_ns"
 echo "amplitude_ma = $&amplitude_ma"
+
+* a step read on a dead or stalled oscillation means nothing
+if before < 0.02
+  echo "filter_release: tank current $&before A before PRE falls, under 20 mA"
+  quit 1
+end
 echo "release_step_pct = $&release_step_pct"
 .endc
 
