@@ -37,6 +37,12 @@ xcln  outn 0 cparasitic c=20f
 * (doc/failures.md, section 11).
 iseed 0 outp dc 0 trrandom(2 20p 0 2.04u 0)
 
+* KLU: about a fifth less time on this deck with the same figures to the
+* printed digits at tt and fast_hot (doc/failures.md, section 12). Its
+* operating point is the disabled macro's; from an enabled one KLU lost
+* push's band 00 at tt.
+.option klu
+
 .save i(vsup) v(vsup) v(outp) v(outn) v(xdut.e1) v(xdut.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 + v(xdut.xcore.t1) v(xdut.xcore.t2) v(vcc) @l.xdut.xind.l1[i]
 + @q.xdut.xcore.xd1_1.qnpn13g2[ic] @q.xdut.xcore.xd1_1.qnpn13g2[ib]

@@ -577,9 +577,121 @@ res wcs, cap bcs, hbt bcs), tune's kicked points do not oscillate (0.01 to 4.8 m
 0.45 mA), push's band 00 and 11 operating points at 1.14 V fail through every homotopy, and core_noise's
 operating point fails at 6 of its 32 sweep points (3 of the 16 now run), so none of the three gives its
 figures there. filter_release, started from EN, still reads 37.57 mA and a 0.04 % step. The changes
-leave these failures as they were, and their figures could be compared at tt only.
+leave these failures as they were, and their figures could be compared at tt only. Section 13 traces
+tune's to the choke loop ringing at 2 GHz and mends it; push's and core_noise's operating points remain.
 
 Over the three corners the taken changes save about 13 to 16 CPU-minutes of CI, scaled from the runs
 above onto the review's bench-seconds (tune 25 %, push 23 %, core_noise 18 to 39 %), against the 45 that
 were sought. fm_noise and osc, which were not changed, hold 6,440 of the whole-circuit benches'
 10,600 bench-seconds.
+
+**KLU taken for osc and filter_release.** Both start from the disabled macro, whose operating point is
+trivial, and run no .noise. osc at tt took 366 s with `.option klu` against 458 s without, the two run side
+by side under the same load, and every printed figure was the same to the digits printed (9.80229 GHz,
+38.3609 mA, 565.344 mVpp, 15.025 ns, 129.728 mW); at fast_hot too (37.4808 mA, 599.642 mVpp, 11.3268 ns,
+against the sign-off run of commit "core_saturation: core_vi's largest follower V_BC at most 0.4 V at every
+corner"). filter_release at fast_hot read 0.2119 % and 37.346 mA against 0.2130 % and 37.344 mA. From an
+enabled operating point KLU is not safe here: push at tt lost band 00 at 1.26 V with it (the kick died, a
+singular matrix at the enable node), so tune, push, fm_noise and core_noise keep Sparse.
+
+## 13. The rsil spread at the re-skewed corners
+
+**The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
+skew that adds to its temperature, so rsil spans 0.68× (slow_cold, res bcs, −40 °C) to 1.42× (fast_hot,
+res wcs, 105 °C) of its typical value. The landed core and bias at the new corners (signoff sim,
+schematic, commit "Lock: slow_cold takes res bcs and fast_hot res wcs"):
+
+| figure | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| core_ac Re Z at 10 GHz (ohm) | −3.66 | −5.11 | −5.92 |
+| core_vi I0 (mA) | 20.0 | 37.3 | 38.7 |
+| core_vi V_BC max / V_CE min (V) | 0.264 / 0.643 | 0.507 / 0.345 | 0.662 / 0.118 |
+| bias_start tail current at the end of the preset (%) | 40.7 | | 88.1 |
+| bias_start VTAIL / VB settling (ns) | 16.0 / 21.9 | | 10.7 / 19.4 |
+| bias_start V_x (mV) | 16.8 | 25.1 | 35.6 |
+| bias_start gate-leakage drop across the gate filter (mV) | 0.70 | 1.87 | 4.29 |
+
+Re Z follows the loads' resistance (about −0.5 R_L at 10 GHz at slow_cold and tt), so at 0.68× it
+leaves 0.2 ohm against R_S,total (3.45 ohm). The limiter offset ΔV = I_B·R_tap − V_x falls with the
+resistors, and I0 falls from 37 to 20 mA. At 1.42× the rest V_BC (I_B·R_L/2 − V_x, about 0.30 V) and the
+swing put the followers into saturation at the trough. core_noise at slow_cold lost operating points at
+the ends of its port-current sweep (transient fallback failed, timestep too small). Nothing below was
+built: every variant was run as a scratch copy of the netlists through the sign-off's own decks
+(build/run, schematic, no mismatch), core_ac and core_vi at the three corners unless named.
+
+**First attempt, currents that track 1/R_rsil.** The loop reference scaled by s emulates a replica loop
+that holds a replica load's drop at IREF times an rppd resistor (a linear mix of tracking a gives
+s = 1 + a(r_p/ρ − 1), with r_p = 0.89 and 1.115 for rppd at the two ends). At slow_cold with the
+landed core, s = 1.2, 1.3 and 1.4 give I0 = 33.9, 40.1 and 45.6 mA and V_BC max 0.39, 0.44 and 0.50 V,
+while Re Z only moves to −3.86, −3.93 and −3.99 ohm: tracking restores the amplitude but not the start-up
+margin. At fast_hot the tracking lowers I_B to 36 to 39 mA, under the 1.12 I0 that the followers need at
+I0 = 37 mA, and core_vi finds no amplitude between 12 and 48 mA once the loads are 1.3× larger. With
+R_L 1.15×, C_C 1.5× and the tap at 36 % of the load (a = 0.73: s = 1.226 and 0.843) I0 reads 41.9, 37.2 and
+26.6 mA and V_BC max 0.50, 0.57 and 0.62 V; with a = 0.4, 36.6 mA at slow_cold and 27.1 mA at fast_hot.
+
+**Second attempt, larger loads for Re Z.** At slow_cold (s = 1.25) Re Z reads −4.38 and −4.78 ohm with
+the loads 1.15× and 1.3× larger; C_C 1.5× adds 0.1 ohm, a base feed twice as long 0.12 ohm, 10 followers
+instead of 13 0.05 ohm, and the diodes' count nothing. With a base feed of 100 ohm and C_C 2× the base's
+time constant reaches 1.7 ns and core_vi's 2 ns of settling no longer hold. Without tracking, loads 1.3×
+with the tap at 42 % and 36 % read 34.1 and 33.1 mA at slow_cold and 40.2 and 38.4 mA at tt, and at
+fast_hot the port resistance is positive below 16 mA and never reaches −3.45 ohm: the followers are
+saturated at rest (V_BC about 0.36 V at 105 °C). Loads 1.15×: 29.9, 37.2 and 30.6 mA with V_BC max 0.37,
+0.57 and 0.69 V.
+
+**Third attempt, the tap near the collector with a larger V_x.** V_BC at rest is ΔV + I_B·R_C, R_C being the
+load below the tap, so the tap was moved to 70 to 90 % of the load and V_x raised (R_X 3.6 to 6 times
+longer) to keep ΔV. With V_x fixed in rsil the cold headroom caps it (45 mV at slow_cold), so a sink
+current proportional to ρ/r_p was emulated as well (0.76, 1 and 1.27 times at the three corners). Loads
+1.15× with the tap at 80 % and R_X 4.6×: V_BC max 0.31, 0.44 and 0.47 V, the lowest of all, but I0 26.8,
+32.1 and 27.2 mA. Loads 1.2×, tap 80 %, R_X 3.8×: 0.35, 0.51 and 0.58 V with I0 30.8, 36.4 and 33.3 mA and
+Re Z −4.32, −5.65 and −6.20 ohm, and with the sink fixed 0.32, 0.51 and 0.65 V with 27.8, 36.4 and 37.0 mA.
+The latter's osc reads 37.86 mA, 562 mVpp, a t90 of 16.5 ns and 131.4 mW at tt; at slow_cold both start only
+after 20 ns (under 0.1 mA from 8 to 20 ns, then τ ≈ 1.2 ns, 30 to 33 mA from 29 ns) and at fast_hot the
+whole macro's operating point failed in the replica HBT. R_X 3.8× also doubles R_X's thermal noise on VB.
+
+**The bias sets the start at slow_cold.** At ss and −40 °C the tails' current moves about 1 % per mV of
+VTAIL (25.5 mA at 0.627 V, 2 ns after the preset, against 44.0 mA at 0.673 V), so the one-shot lands them
+at 41 % and the loop's 300 µA pull-up takes another 16 ns through the 48 pF gate filter. A master 0.75×
+and 0.55× as wide lifts the preset to 44 and 49 % at slow_cold but to 109 and 135 % at fast_hot (overshoot
+9.3 and 35 %). A pull-up three times as strong settles VTAIL in 9.6 and 9.2 ns but overshoots 8.3 % at
+fast_hot and draws 4.26 mA at slow_cold; twice as strong with the third attempt's core brings osc at
+slow_cold to 90 % at about 27 ns.
+
+**Analysis.** Re Z ≤ −4.6 ohm at 0.68× needs about 1.3× the loads' resistance, and at 1.42× those loads carry
+a rest V_BC near 0.36 V at the followers' 43 mA, where the amplitude collapses. Holding the drops with currents
+that track 1/R_rsil moves the follower current under 1.12 I0 at fast_hot. V_x can take up the drop at
+fast_hot, where V_BE is 0.76 V, but not at slow_cold, where V_BE is 0.88 V at 1.14 V and V_x must stay
+under about 45 mV for the tails: V_x would need a slope about five times steeper than rsil's from −40 to
+105 °C. core_saturation (0.4 V) is missed at tt already (0.507 V) and by every variant at fast_hot. What is
+left to try: a V_x sink proportional to ρ/r_p with its gate filtered like the IREF filter, so that its
+noise stays off VB; tails sized for a lower current sensitivity at slow_cold so that the preset lands within
+a few percent; and the core's loads then sized for Re Z at 0.68× with the tap near the collector.
+
+**Fourth lever, capacitance at the emitters.** A cap_cmim from each emitter to VSS turns the followers'
+inductive output against it and magnifies the port's negative resistance: 2 pF a side gives Re Z −4.65,
+−7.59 and −11.19 ohm (port noise 0.40, 0.53 and 0.70 nV/√Hz), and osc (signoff sim decks, scratch) reads
+34.2, 40.9 and 34.9 mA with t90 22.2, 13.3 and 8.1 ns at slow_cold, tt and fast_hot, the first start at
+slow_cold of any variant and still 2.2 ns over the row. The magnification follows the core's reactance
+(1.2 ohm at slow_cold, 3.9 at fast_hot), so it is largest where it is least needed, and 3 pF a side
+oscillates at 28 GHz at slow_cold (1.8 mA in the inductor) and holds the main mode off: the followers with a
+capacitive load form a mode of their own. A resistor in series with the capacitor raises the magnification
+further (−34 ohm at fast_hot with 4 pF and 3 ohm). With the capacitor, core_ac's operating point at fast_hot
+needs `gmin` 1e-10, `rshunt` or a `.nodeset` on the emitters, VTAIL and VB: its gmin stepping fails on a NaN
+in the thermal nodes and the transient fallback then fails too. Not built: the parasitic mode needs a
+damping that keeps the 10 GHz gain, and tt would need the tap trimmed for 36 to 38 mA.
+
+**The choke loop rang at the new fast_hot.** With 3.3 ohm of rsil damping at each tail's drain (4.7 ohm at
+fast_hot), core_modes read a ring ratio of 1.01 at fast_hot (434 mV of kick, a sustained 2.0 GHz
+oscillation), and every kicked whole-circuit run at fast_hot (tune, push, fm_noise) settled into that mode
+at 0.5 to 2.7 mA instead of the tank's (signoff run of commit "tune and push: runs stop 15 ns after the
+kick", schematic). osc, which starts from EN, still reached the main mode. The damping follows rsil, so the
+loop's loss and the core's negative resistance at 2 GHz both moved with the re-skewed corner. Fix (built):
+4.7 ohm (12.09 µm of 20 µm rsil), 3.2 to 6.5 ohm over the corners. core_modes then reads 9.9e-7, 3.2e-7
+and 7.4e-8, Re Z moves by at most 0.012 ohm and the tails' share of the port noise from 0.65 to 1.07 % at
+tt (signoff sim and scratch decks, schematic); tune at fast_hot reads 36.3 to 39.5 mA at the eight points,
+9.034 to 10.859 GHz and a least overlap of 408 MHz, and fm_noise at fast_hot runs to its figures. 1.5 and
+2 times that damping both held the loop; 0.5 and 0.75 times rang (0.98 and 0.976). push at fast_hot still
+loses both operating points at 1.14 V (NaN in the thermal nodes through every stepping method, then a
+failed transient fallback). `gmin` 1e-10 or 1e-11 or a `.nodeset` on the emitters, VTAIL and VB each
+recover band 00's point and not band 11's, so none was taken. core_noise at fast_hot loses one of its 16
+sweep points the same way, with or without them (scratch decks).
