@@ -304,3 +304,54 @@ slow_cold.
        of doc/failures.md, section 10, read −126.3, −122.9 and −120.6 and was not built),
        ``bias_vtail_phase_margin``, ``bias_tail_overshoot``, ``filter_release_step``, ``startup``
 
+
+5. Findings on the rsil spread and the settled state
+====================================================
+
+The table below covers the findings from the review of the plan against the re-skewed corners (slow_cold
+with res bcs, fast_hot with res wcs). Figures are from `signoff run` of the schematic netlists on a clone
+of commit "tune and push: runs stop 15 ns after the kick" and from `signoff sim` runs and scratch copies of
+the netlists (doc/failures.md, section 13); none comes from the model or an extracted layout. R35 to R38
+wait for the work that brings their guards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guarded by
+   * - R34
+     - every DC drop in the core and Re Z scale with rsil, which spans 0.68 to 1.42 times its typical
+       value; the old corners spanned 0.905 to 1.07
+     - high
+     - partly fixed: the choke loop, which rang at fast_hot (ring ratio 1.01 at 2.0 GHz) and held the
+       kicked runs there off the main mode, is damped by 4.7 ohm in place of 3.3; at slow_cold Re Z
+       still reads −3.66 ohm and I0 20.0 mA and the macro does not oscillate, and V_BC reaches 0.507 V
+       at tt and 0.662 V at fast_hot; four levers measured and not built (doc/failures.md, section 13)
+     - rows ``core_port_resistance``, ``core_amplitude_corners``, ``core_saturation``, ``main_corners``,
+       ``startup``, ``core_modes`` at the locked corners (pending); make crossings outside CI
+   * - R35
+     - the amplitude path's frequency slope is taken where the varactor's C(V) has no curvature
+     - high
+     - waits for the phase-noise budget at the worst tune point
+     - not built: fm_noise at the worst point and the recorded scan
+   * - R36
+     - no netlist carries the tank loop's wire resistance
+     - high
+     - waits for the layout
+     - not built: extracted osc, tune and core_noise with the hand-computed resistors
+   * - R37
+     - the bias references sit on the bias cell's rails while the core's current flows in its own
+     - medium
+     - waits for the layout (Kelvin connections of the replica, the master and R_X)
+     - not built: extracted benches with rail resistors
+   * - R38
+     - osc's figures describe the state before PRE falls, while the tails' gate leakage drops across
+       the 1.2 Mohm gate filter only after it
+     - medium
+     - the drop is printed; the settled run waits for the model
+     - bias_start ``gate_leak_drop_mv`` (0.70, 1.87 and 4.29 mV at slow_cold, tt and fast_hot, signoff
+       sim, schematic); model_agreement against a settled run is not built

@@ -47,35 +47,37 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The tables below give the figures of the whole circuit from the sign-off run of the schematic netlists
-(`.ci/run` on a clean clone at commit "Pending: fm_references, fm_common_mode and fm_common_mode_noise name the third attempt", every block as transistors, no extracted layout,
-wall time 1808 s). Nothing here comes from the model, which is not built yet.
+The tables below give the figures of the whole circuit from a sign-off run of the schematic netlists
+(`signoff run` on a clone of commit "core_saturation: core_vi's largest follower V_BC at most 0.4 V at
+every corner", every block as transistors, no extracted layout, 38.7 min wall time and 176.6 CPU-minutes
+on 8 cores shared with other runs). Nothing here comes from the model, which is not built yet. The
+corners are the locked ones, whose extremes take the rsil skew that adds to their temperature (section 5).
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.804 |  |  | 9.6 to 10.4 at tt, met |
-| tank-current amplitude (mA) | 38.4 | 37.3 | 36.0 | at least 20, met |
-| output swing (mVpp differential) | 566 | 521 | 543 | at least 300, met |
-| enable to 90 % of final amplitude (ns) | 15.0 | 18.1 | 12.6 | at most 20, met |
-| limiter-diode peak current, one side, last 10 ns (mA) | 21.8 | 21.2 | 19.6 | printed |
-| peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | 1.06 | 0.91 | at most 1.5, met |
+| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.802 |  |  | 9.6 to 10.4 at tt, met |
+| tank-current amplitude (mA) | 38.4 | no oscillation | 37.5 | at least 20, missed at slow_cold |
+| output swing (mVpp differential) | 565 | no oscillation | 600 | at least 300, missed at slow_cold |
+| enable to 90 % of final amplitude (ns) | 15.0 | no oscillation | 11.3 | at most 20, missed at slow_cold |
+| limiter-diode peak current, one side, last 10 ns (mA) | 21.8 | 0.6 | 23.6 | printed |
+| peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | refused | 0.93 | at most 1.5, not judged at slow_cold |
 | DC power (mW) | 129.7 |  |  | at most 140 at tt, met |
-| lowest frequency at the tune ends (GHz) | 9.05 | 8.87 | 9.27 | at most 9.6, met |
-| highest frequency at the tune ends (GHz) | 10.88 | 10.63 | 11.10 | at least 10.4, met |
-| least overlap of adjacent bands (MHz) | 276 | 115 | 419 | at least 0, met |
-| supply pushing, bands 00 and 11 (MHz/V) | 59.2 | 81.8 | 45.7 | at most 100, met |
-| supply pushing after a 10 mV step, printed (MHz/V) | 621 | 548 | 911 | none |
+| lowest frequency at the tune ends (GHz) | 9.05 | refused | 9.03 | at most 9.6 |
+| highest frequency at the tune ends (GHz) | 10.88 | refused | 10.86 | at least 10.4 |
+| least overlap of adjacent bands (MHz) | 276 | refused | 408 | at least 0 |
+| supply pushing, bands 00 and 11 (MHz/V) | 58.5 | refused | refused | at most 100 |
+| supply pushing after a 10 mV step, printed (MHz/V) | 626 |  |  | none |
 
-The slow_cold corner at 1.26 V (run for the V_CE row) gives 36.8 mA, 535 mVpp and a t90 of
-17.6 ns. All 10 fixed-seed mismatch samples at tt finish, with 36.8 to 41.1 mA and 547 to
-604 mVpp, so both mismatch rows are met. Across the fall of PRE, which opens the reference filter's
-short and the tails' gate-filter short (45.1 and 68.3 ns after EN at fast_hot and slow_cold), the
-tank amplitude moves by 0.44 and 0.38 % (filter_release, started by a single kick instead of
-noise). The dynamic pushing is the varactor's megohm nodes seeing a fast supply step through the X/Y
-common mode. Interior coverage, the phase-noise row and the model's agreement wait for the model. The
-coverage and swing rows bind on the extracted layout, which is not drawn yet, and the schematic figures
-above stand in until then. IREF stays on its diode while the macro is disabled, which keeps the
-reference filter charged before EN.
+The macro does not oscillate at slow_cold (ss, res bcs, −40 °C). There the loads are 0.68 times their
+typical resistance, the core's Re Z at 10 GHz is −3.66 ohm against 3.46 ohm of tank loss, the amplitude
+that cancels the loss is 20.1 mA (core_vi), and the bias brings the tails to 40 % of their current at the
+end of the preset. Every whole-circuit bench at slow_cold is refused by its measurement code, at 1.26 V
+too. At fast_hot push loses both operating points at 1.14 V. Four levers against the rsil spread were
+measured and not built (doc/failures.md, section 13). All 10 fixed-seed mismatch samples at tt finish,
+with 36.8 to 41.0 mA and 546 to 603 mVpp, so both mismatch rows are met. Across the fall of PRE at
+fast_hot the tank amplitude moves by 0.21 % (filter_release). Interior coverage, the phase-noise row and
+the model's agreement wait for the model, and the coverage and swing rows bind on the extracted layout,
+which is not drawn yet.
 
 ### Phase-noise budget (estimate from .noise)
 
@@ -88,86 +90,117 @@ row is judged on the model, which is not built, so this table is the only phase-
 
 | term at 1 MHz (dBc/Hz) | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| core and tank, cos² weighted (core_noise) | −113.6 | −112.6 | −112.6 | at most −112.5 |
-| varactor lines (fm_noise) | −125.1 | −121.6 | −120.4 | at most −120 |
-| X/Y common mode (fm_noise) | −123.4 | −125.0 | −121.7 | at most −123 |
-| bank plates (fm_noise) | −125.0 | −126.5 | −123.1 | at most −120 |
-| references: VTAIL, VB, tails (fm_noise) | −123.9 | −122.9 | −118.7 | at most −123 |
-| frequency noise, sum of the four (fm_noise) | −118.3 | −117.6 | −114.6 | printed |
-| core and frequency noise together | −112.3 | −111.4 | −110.5 | −110 (phase_noise, judged on the model) |
-| (X+Y)/2 at rest (nV/√Hz) | 1.00 | 0.84 | 1.15 | at most 0.8 |
+| core and tank, cos² weighted (core_noise) | −113.6 | no figure | no figure | at most −112.5 |
+| varactor lines (fm_noise) | −124.8 | refused | −121.4 | at most −120 |
+| X/Y common mode (fm_noise) | −123.4 | refused | −121.0 | at most −123 |
+| bank plates (fm_noise) | −125.0 | refused | −124.2 | at most −120 |
+| references: VTAIL, VB, tails (fm_noise) | −123.1 | refused | −121.8 | at most −123 |
+| frequency noise, sum of the four (fm_noise) | −118.0 | refused | −115.9 | printed |
+| core and frequency noise together | −112.2 |  |  | −110 (phase_noise, judged on the model) |
+| (X+Y)/2 at rest (nV/√Hz) | 1.00 | refused | 1.32 | at most 0.8 |
 
-The two terms together stand above −110.5 dBc/Hz at fast_hot. The references' term there is VB
-(0.82 nV/√Hz, of R_X's thermal noise and the V_x sink's flicker) times 1.78 GHz/V, and the common-mode
-term is (X+Y)/2 (1.15 nV/√Hz) times 1.02 GHz/V through the varactor's DC blocks; both rows
-stand in the pending list with their analysis. A resistor V_x sink cut VB to 0.60 nV/√Hz and the sum
-at fast_hot to about −110.9 dBc/Hz in `signoff sim` runs, but was not built: with it the whole macro's
-fast_hot operating point failed in tune or core_noise (doc/failures.md, section 10). The core's margin
-(I0 toward 40 mA with I_B ≥ 1.12 I0, and the capacitor branches' loss) was not taken yet.
+core_noise gives no figure at slow_cold and fast_hot because sweep points there lose their operating
+point, and fm_noise is refused at slow_cold because the kicked macro does not oscillate. At fast_hot the
+references' term is VB (0.97 nV/√Hz) times 1.15 GHz/V, and the common-mode term is (X+Y)/2 (1.32 nV/√Hz)
+times 0.95 GHz/V through the varactor's DC blocks; both rows stand in the pending list with their
+analysis (doc/failures.md, sections 6 and 10).
 
 ## 4. Block benches
 
 Each leaf has its own bench in `benches/`, whose figures are the project's own rows in
-`signoff/srvco.toml`. The figures below come from the same sign-off run.
+`benches/common.toml` and `signoff/srvco.toml`. The figures below come from the same sign-off run.
 
 | bench | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|---|
-| core_ac | Re Z of the core port at 10 GHz (ohm) | −5.11 | −4.73 | −5.25 | at most −4.6, met |
-| core_ac | collector current of one side (mA) | 43.1 | 43.0 | 43.2 | 42.5 to 47.5, met |
-| core_ac | port noise at the operating point (nV/√Hz) | 0.430 | 0.378 | 0.486 | printed |
-| core_vi | amplitude cancelling the tank loss (mA) | 37.3 | 35.6 | 37.3 | 36 to 38 at tt, 30 to 40, met |
-| core_vi | limiter-diode peak current (mA) | 19.1 | 18.4 | 18.2 | at least 2, met |
-| core_vi | follower emitter at the trough (V) | 0.274 | 0.159 | 0.408 | at least 0.15, met |
-| core_vi | tail current at the trough (% of DC) | 92.9 | 91.0 | 93.6 | at least 90, met |
-| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.61 | −112.64 | −112.61 | at most −112.5, met |
-| core_modes | ring ratio of the kicked core with its chokes and no tank | 2.6e-07 | 3.8e-07 | 1.9e-07 | at most 0.01, met |
-| bias_start | VTAIL settling after EN (ns) | 11.9 | 12.1 | 7.5 | at most 6, open |
-| bias_start | VB settling after EN (ns) | 19.7 | 20.0 | 15.0 | at most 6, open |
+| core_ac | Re Z of the core port at 10 GHz (ohm) | −5.11 | −3.66 | −5.91 | at most −4.6, missed at slow_cold |
+| core_ac | collector current of one side (mA) | 43.1 | 43.2 | 42.7 | 42.5 to 47.5, met |
+| core_ac | port noise at the operating point (nV/√Hz) | 0.432 | 0.359 | 0.510 | printed |
+| core_vi | amplitude cancelling the tank loss (mA) | 37.2 | 20.1 | 38.5 | 36 to 38 at tt, 30 to 40, missed at slow_cold |
+| core_vi | limiter-diode peak current (mA) | 19.1 | 8.2 | 22.1 | at least 2, met |
+| core_vi | follower emitter at the trough (V) | 0.274 | 0.196 | 0.372 | at least 0.15, met |
+| core_vi | tail current at the trough (% of DC) | 92.9 | 96.4 | 91.4 | at least 90, met |
+| core_vi | largest follower V_BC (V) | 0.507 | 0.265 | 0.661 | at most 0.4, missed at tt and fast_hot |
+| core_vi | least follower V_CE (V) | 0.345 | 0.643 | 0.118 | printed |
+| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.57 | no figure | no figure | at most −112.5 |
+| core_modes | ring ratio of the kicked core with its chokes and no tank | 3.2e-07 | 9.9e-07 | 7.4e-08 | at most 0.01, met |
+| bias_start | VTAIL settling after EN (ns) | 11.9 | 16.0 | 10.7 | at most 6, open |
+| bias_start | VB settling after EN (ns) | 19.7 | 21.9 | 19.5 | at most 6, open |
 | bias_start | filtered IREF settling after EN (ns) | 0 | 0 | 0 | at most 6, met |
-| bias_start | end of the VTAIL preset after EN (ns) | 4.4 | 5.7 | 3.5 | 4 to 5, open |
-| bias_start | tail current at the end of the preset (% of final) | 72.0 | 65.6 | 89.5 | 98 to 102, open |
-| bias_start | tail current overshoot (%) | 0.77 | 0.50 | 1.06 | at most 5, met |
-| bias_start | VVAR settling after EN (ns) | 5.9 | 7.7 | 5.0 | at most 10, met |
-| bias_start | precharge release after EN (ns) | 53.6 | 67.2 | 44.1 | 40 to 80, met |
-| bias_start | V_x = VCC − VB (mV) | 25.1 | 21.9 | 27.4 | 20 to 45, met |
-| bias_start | bias cell supply current (mA) | 3.83 | 3.72 | 3.93 | at most 4 at tt, met |
-| bias_start | VVAR supply slope (mV/V) | 294 | 331 | 258 | at most 20, open |
-| bias_loop | VTAIL loop phase margin (degrees) | 52.9 | 55.7 | 51.5 | at least 45, met |
+| bias_start | end of the VTAIL preset after EN (ns) | 4.4 | 5.1 | 4.1 | 4 to 5, open |
+| bias_start | tail current at the end of the preset (% of final) | 71.9 | 40.2 | 88.0 | 98 to 102, open |
+| bias_start | tail current overshoot (%) | 0.77 | 0.30 | 1.05 | at most 5, met |
+| bias_start | VVAR settling after EN (ns) | 5.9 | 6.9 | 5.5 | at most 10, met |
+| bias_start | precharge release after EN (ns) | 53.6 | 55.7 | 53.3 | 40 to 80, met |
+| bias_start | V_x = VCC − VB (mV) | 25.1 | 16.8 | 35.6 | 20 to 45, missed at slow_cold |
+| bias_start | bias cell supply current (mA) | 3.83 | 3.72 | 3.92 | at most 4 at tt, met |
+| bias_start | VVAR supply slope (mV/V) | 294 | 267 | 345 | at most 20, open |
+| bias_start | tails' gate-leakage drop across the gate filter (mV) | 1.87 | 0.70 | 4.29 | printed |
+| bias_loop | VTAIL loop phase margin (degrees) | 52.9 | 55.5 | 51.6 | at least 45, met |
 | bank | bit 0 step (fF) | 34.8 | 40.5 | 29.2 | at least 28, met |
-| bank | bit 1 step (fF) | 70.4 | 82.0 | 59.1 | at least 56, met |
+| bank | bit 1 step (fF) | 70.4 | 82.0 | 59.0 | at least 56, met |
 | bank | series resistance at code 11 (ohm) | 0.206 | 0.205 | 0.234 | at most 0.3, met |
 | bank | largest oxide voltage at ±0.8 V (V) | 1.203 | 1.144 | 1.263 | at most 1.32, met |
 | bank | ON-plate voltage (mV) | 0.1 | 0.0 | 1.0 | printed |
-| var | capacitance change over VTUNE (fF) | 77.2 | 73.9 | 79.3 | at least 62, met |
-| var | largest oxide voltage (V) | 1.039 | 1.019 | 1.034 | at most 1.32, met |
-| var | bias noise at 1 MHz (nV/√Hz) | 0.82 | 0.65 | 1.06 | at most 1.6, met |
-| var | common node 50 ns after EN, from VTUNE (mV) | 2.78 | 2.42 | 4.14 | at most 5, met |
-| var | largest oxide voltage through the EN step (V) | 1.247 | 1.248 | 1.243 | at most 1.32, met |
-| var | branch loss referred to the tank current (ohm) | 0.235 | 0.233 | 0.238 | share 0.15, open (pending list) |
-| var | middle node's pull against the outer node's (%) | −0.7 | −2.0 | 1.6 | printed |
+| var | capacitance change over VTUNE (fF) | 77.2 | 73.9 | 79.2 | at least 62, met |
+| var | largest oxide voltage (V) | 1.039 | 1.019 | 1.032 | at most 1.32, met |
+| var | bias noise at 1 MHz (nV/√Hz) | 0.82 | 0.71 | 0.96 | at most 1.6, met |
+| var | common node 50 ns after EN, from VTUNE (mV) | 2.78 | 2.36 | 4.55 | at most 5, met |
+| var | largest oxide voltage through the EN step (V) | 1.247 | 1.251 | 1.237 | at most 1.32, met |
+| var | branch loss referred to the tank current (ohm) | 0.235 | 0.234 | 0.236 | share 0.15, open (pending list) |
+| var | middle node's pull against the outer node's (%) | −0.7 | −2.0 | 1.7 | printed |
 
-The core_noise bench sweeps a DC port current over a full cycle of I0·sinθ in 32 steps, weights the port's
-.noise at 10 GHz by cos²θ, and takes I0 from the describing function at the tank loss it measures itself
-(3.47, 3.45 and 3.48 ohm with the bank, varactor and buffer). At tt and fast_hot, loads give 54 to 56 % of
-the weighted noise, followers 33 to 35 %, base feeds 8 %, tails under 1 %. At slow_cold, 2 of the 32 points
-reach their operating point only through ngspice's transient fallback, and the sign-off prints a note for
-it. Their shares (tails 13 %, chokes 12 %, filter 8 %) and the noise factor there (6.2 against 4.2) are out
-of line with the other corners, so the slow_cold figure rests on those two points (doc/failures.md,
-section 7).
+The core_noise bench sweeps a DC port current over a full cycle of I0·sinθ in 32 steps (16 run, each
+standing for its symmetric twin), weights the port's .noise at 10 GHz by cos²θ, and takes I0 from the
+describing function at the tank loss it measures itself (3.47 ohm at tt with the bank, varactor and
+buffer). At tt, loads give 54 % of the weighted noise, followers 35 %, base feeds 8 %, tails 1 %.
 
 The bias presets VTAIL for a one-shot after EN from a cascoded master of tail fingers, and the replica
-loop takes over at its end with a 300 µA pull-up. The whole circuit starts within the 20 ns row at every
-corner. These still miss their own rows (doc/failures.md, sections 4, 6, 7 and 9):
+loop takes over at its end with a 300 µA pull-up. The tail filter's damping at each tail's drain is
+4.7 ohm (3.3 ohm let the choke loop ring at 2.0 GHz at fast_hot, doc/failures.md, section 13). These
+still miss their own rows (doc/failures.md, sections 4, 6, 7, 9 and 13):
+- the core's Re Z, amplitude and V_x at slow_cold, and the followers' V_BC at tt and fast_hot;
 - VTAIL and VB settling;
 - the one-shot's length;
 - the tails' current at the end of the preset;
 - VVAR's supply slope.
 
+### Crossings
+
+`make crossings` runs core_ac, core_vi, bias_start, bank, var and osc at four crossings of the
+specification's ranges, outside CI, from `crossings/srvco_crossings.toml` (which shares
+`benches/common.toml` with the sign-off and repeats the locked osc rows). The table below comes from its
+run on a clone of commit "core_saturation: core_vi's largest follower V_BC at most 0.4 V at every corner"
+(schematic, 20.2 min wall time, 34.4 CPU-minutes, SIGNOFF FAIL with 16 of 31 items met).
+
+| figure | start_cold | slow_cold_high | headroom_hot | fast_hot_low |
+|---|---|---|---|---|
+| process, HBT, res, cap | ss, wcs, bcs, bcs | ss, wcs, bcs, wcs | ff, bcs, wcs, wcs | ff, bcs, wcs, bcs |
+| supply (V), temperature (°C) | 1.14, −40 | 1.26, −40 | 1.26, 105 | 1.14, 105 |
+| core_ac Re Z (ohm) | −3.63 | −3.66 | −5.84 | −5.90 |
+| core_ac side current (mA) | 43.16 | 43.26 | 42.65 | 42.20 |
+| core_vi I0 (mA) | 18.9 | 20.1 | 38.2 | 38.4 |
+| core_vi V_BC max / V_CE min (V) | 0.257 / 0.650 | 0.264 / 0.643 | 0.659 / 0.120 | 0.658 / 0.120 |
+| core_vi tail current at the trough (%) | 96.7 | 97.7 | 91.3 | 89.3 |
+| bias_start tails at the end of the preset (%) | 33.9 | 52.6 | 84.0 | 77.8 |
+| bias_start VTAIL / VB settling (ns) | 14.3 / 19.3 | 13.3 / 20.1 | 14.5 / 24.5 | 13.2 / 21.9 |
+| bias_start V_x (mV) | 16.9 | 17.4 | 35.6 | 34.6 |
+| bias_start gate-leakage drop (mV) | 0.70 | 0.63 | 4.29 | 5.23 |
+| bank, var | all rows met | all rows met | all rows met | all rows met |
+| osc tank current (mA) | no oscillation | no oscillation | 36.8 | 37.5 |
+| osc swing (mVpp) / t90 (ns) | | | 580 / 13.3 | 593 / 12.4 |
+| osc frequency (GHz) / power (mW) | | | 9.004 / 137.3 | 9.683 / 124.1 |
+
+Both cold crossings fail to start for the slow_cold corner's reason. At fast_hot_low the side current
+(42.20 mA against 42.5 to 47.5) and the tail current at the trough (89.3 % against 90) miss their rows,
+because the tails' V_DS is lowest at 105 °C and 1.14 V. Each crossing stands in `signoff/pending` with its
+figures.
+
 ## 5. Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification and the project's
-own rows on the benches at the corners tt, slow_cold and fast_hot. Only SIGNOFF PASS on its last line
-means signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its
+own rows on the benches at the corners tt, slow_cold and fast_hot. Each extreme corner takes the rsil skew
+that adds to its temperature (slow_cold: res bcs at −40 °C, fast_hot: res wcs at 105 °C), so the loads span
+0.68 to 1.42 times their typical value. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its
 reason; CI prints that list.
 
 ## 6. Use
@@ -179,6 +212,7 @@ The Makefile is the index of what can be run.
 | `make` | netlists the leaves and runs the whole circuit at typical (osc bench) |
 | `make sim BENCH=core_vi CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/srvco.toml`, every bench at every corner |
+| `make crossings` | `signoff run crossings/srvco_crossings.toml`, the block benches and osc at the four crossings (outside CI) |
 | `make test` | the project's test command (pytest) |
 | `make pending` | prints the open items |
 
