@@ -49,8 +49,10 @@ The macro's pins are listed below.
 
 The tables below give the figures of the whole circuit from a sign-off run of the schematic netlists
 (`signoff run` on a clone of commit "core_saturation: core_vi's largest follower V_BC at most 0.4 V at
-every corner", every block as transistors, no extracted layout, 38.7 min wall time and 176.6 CPU-minutes
-on 8 cores shared with other runs). Nothing here comes from the model, which is not built yet. The
+every corner", every block as transistors, no extracted layout). `.ci/run` on a clean clone of commit
+"Pending, README and review from the sign-off run at the re-skewed corners", which adds KLU to osc and
+filter_release, printed the same figures apart from filter_release's step (0.212 against 0.213 %), ended
+SIGNOFF OPEN with 25 of 53 items met, and took 1,769 s and 159.9 CPU-minutes on 8 cores. Nothing here comes from the model, which is not built yet. The
 corners are the locked ones, whose extremes take the rsil skew that adds to their temperature (section 5).
 
 | figure | tt | slow_cold | fast_hot | row |

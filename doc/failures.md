@@ -594,6 +594,12 @@ corner"). filter_release at fast_hot read 0.2119 % and 37.346 mA against 0.2130 
 enabled operating point KLU is not safe here: push at tt lost band 00 at 1.26 V with it (the kick died, a
 singular matrix at the enable node), so tune, push, fm_noise and core_noise keep Sparse.
 
+With KLU on osc and filter_release as well, `.ci/run` on a clean clone of commit "Pending, README and review
+from the sign-off run at the re-skewed corners" took 159.9 CPU-minutes (bash `time`, user plus system) and
+1,769 s, against 188.6 and 1,823 s at the last review, still over the 150 CPU-minutes sought. fm_noise at
+fast_hot (two 85 ns runs) remains the critical path, and slow_cold's whole-circuit runs spend their full
+length on a macro that does not oscillate.
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
