@@ -11,10 +11,7 @@ import argparse
 import pathlib
 import sys
 
-import numpy as np
-
-from srvco.measure import (ENVELOPE_FLAT, ENVELOPE_MIN_A, MeasureError, cycle_envelope,
-                           frequency, fundamental, print_figures, read_wrdata)
+from srvco.measure import MeasureError, frequency, print_figures, read_wrdata, settled_amplitude
 
 CODES = ("00", "01", "10", "11")
 WINDOW_S = 5e-9
@@ -27,20 +24,11 @@ STEP_V = 0.01
 def point(path):
     """Frequency and tank-current amplitude of one run, refused unless settled."""
     time, (current, _) = read_wrdata(path, 2)
-    start = time[-1] - WINDOW_S
-    if start < time[0]:
-        raise MeasureError(f"{path.name}: run shorter than the {1e9 * WINDOW_S:g} ns window")
-    times, peaks = cycle_envelope(time, current)
-    last = peaks[times >= start]
-    if len(last) < 8:
-        raise MeasureError(f"{path.name}: too few half cycles in the window")
-    if np.min(last) < ENVELOPE_MIN_A:
-        raise MeasureError(f"{path.name}: tank current {1e3 * np.min(last):.2f} mA "
-                           f"below {1e3 * ENVELOPE_MIN_A:.0f} mA")
-    spread = (np.max(last) - np.min(last)) / np.mean(last)
-    if spread > ENVELOPE_FLAT:
-        raise MeasureError(f"{path.name}: tank-current envelope not flat: {100 * spread:.2f} % spread")
-    return frequency(time, current, start), fundamental(time, current, start)
+    try:
+        amplitude = settled_amplitude(time, current, WINDOW_S)
+    except MeasureError as error:
+        raise MeasureError(f"{path.name}: {error}") from error
+    return frequency(time, current, time[-1] - WINDOW_S), amplitude
 
 
 def coverage(spans):

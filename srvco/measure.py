@@ -132,22 +132,22 @@ def cycle_envelope(time, signal):
     return 0.5 * (times[:-1] + times[1:]), 0.5 * (peaks[:-1] + peaks[1:])
 
 
-def settled_amplitude(time, current):
-    """Tank-current amplitude, refused unless settled over the last 10 ns."""
-    if time[-1] - time[0] < SETTLE_WINDOW_S:
-        raise MeasureError("run shorter than the 10 ns settling window")
+def settled_amplitude(time, current, window=SETTLE_WINDOW_S):
+    """Tank-current amplitude, refused unless settled over the last `window` seconds."""
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"run shorter than the {1e9 * window:g} ns settling window")
+    start = time[-1] - window
     times, peaks = cycle_envelope(time, current)
-    window = times >= time[-1] - SETTLE_WINDOW_S
-    if np.count_nonzero(window) < 8:
+    last = peaks[times >= start]
+    if len(last) < 8:
         raise MeasureError("too few half cycles in the settling window")
-    last = peaks[window]
     if np.min(last) < ENVELOPE_MIN_A:
         raise MeasureError(
             f"tank current {1e3 * np.min(last):.2f} mA below {1e3 * ENVELOPE_MIN_A:.0f} mA")
     spread = (np.max(last) - np.min(last)) / np.mean(last)
     if spread > ENVELOPE_FLAT:
         raise MeasureError(f"tank-current envelope not flat: {100 * spread:.2f} % spread")
-    return fundamental(time, current, time[-1] - SETTLE_WINDOW_S)
+    return fundamental(time, current, start)
 
 
 def t90(time, current, start):

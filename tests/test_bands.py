@@ -50,10 +50,14 @@ def test_pushing_takes_the_worst_band_in_both_orders(low, high, expected):
     assert bands.pushing(low, high, 0.12) == pytest.approx(expected)
 
 
-def test_tune_folder(tmp_path):
+def write_spans(folder):
     for code, (f_low, f_high) in SPANS.items():
-        write_run(tmp_path / f"tune_{code}_0.dat", f_high)
-        write_run(tmp_path / f"tune_{code}_1.2.dat", f_low)
+        write_run(folder / f"tune_{code}_0.dat", f_high)
+        write_run(folder / f"tune_{code}_1.2.dat", f_low)
+
+
+def test_tune_folder(tmp_path):
+    write_spans(tmp_path)
     figures = bands.tune(tmp_path)
     assert figures["f_min_ghz"] == pytest.approx(9.10, rel=1e-4)
     assert figures["f_max_ghz"] == pytest.approx(10.90, rel=1e-4)
@@ -62,18 +66,14 @@ def test_tune_folder(tmp_path):
 
 
 def test_dead_point_refuses_the_bench(tmp_path, capsys):
-    for code, (f_low, f_high) in SPANS.items():
-        write_run(tmp_path / f"tune_{code}_0.dat", f_high)
-        write_run(tmp_path / f"tune_{code}_1.2.dat", f_low)
+    write_spans(tmp_path)
     write_run(tmp_path / "tune_10_1.2.dat", 9.6e9, amplitude=0.004)
     assert bands.main(["tune", str(tmp_path)]) == 1
     assert "below" in capsys.readouterr().err
 
 
 def test_growing_point_refuses_the_bench(tmp_path, capsys):
-    for code, (f_low, f_high) in SPANS.items():
-        write_run(tmp_path / f"tune_{code}_0.dat", f_high)
-        write_run(tmp_path / f"tune_{code}_1.2.dat", f_low)
+    write_spans(tmp_path)
     write_run(tmp_path / "tune_01_0.dat", 10.5e9, growth=0.05)
     assert bands.main(["tune", str(tmp_path)]) == 1
     assert "not flat" in capsys.readouterr().err
