@@ -605,7 +605,8 @@ length on a macro that does not oscillate.
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
 skew that adds to its temperature, so rsil spans 0.68× (slow_cold, res bcs, −40 °C) to 1.42× (fast_hot,
 res wcs, 105 °C) of its typical value. The landed core and bias at the new corners (signoff sim,
-schematic, commit "Lock: slow_cold takes res bcs and fast_hot res wcs"):
+schematic, commit "Lock: slow_cold takes res bcs and fast_hot res wcs"; the gate-leakage drop from
+bias_start as changed in the commit after it):
 
 | figure | slow_cold | tt | fast_hot |
 |---|---|---|---|
