@@ -52,7 +52,9 @@ The tables below give the figures of the whole circuit from a sign-off run of th
 every corner", every block as transistors, no extracted layout). `.ci/run` on a clean clone of commit
 "Pending, README and review from the sign-off run at the re-skewed corners", which adds KLU to osc and
 filter_release, printed the same figures apart from filter_release's step (0.212 against 0.213 %), ended
-SIGNOFF OPEN with 25 of 53 items met, and took 1,769 s and 159.9 CPU-minutes on 8 cores. Nothing here comes from the model, which is not built yet. The
+SIGNOFF OPEN with 25 of 53 items met, and took 1,769 s and 159.9 CPU-minutes on 8 cores. A second
+clean-clone run, of commit "Failure notes: the gate-leakage figures of section 13 name the bench change
+that made them", printed the same figures and took 1,953 s and 172.3 CPU-minutes. Nothing here comes from the model, which is not built yet. The
 corners are the locked ones, whose extremes take the rsil skew that adds to their temperature (section 5).
 
 | figure | tt | slow_cold | fast_hot | row |

@@ -596,7 +596,9 @@ singular matrix at the enable node), so tune, push, fm_noise and core_noise keep
 
 With KLU on osc and filter_release as well, `.ci/run` on a clean clone of commit "Pending, README and review
 from the sign-off run at the re-skewed corners" took 159.9 CPU-minutes (bash `time`, user plus system) and
-1,769 s, against 188.6 and 1,823 s at the last review, still over the 150 CPU-minutes sought. fm_noise at
+1,769 s, against 188.6 and 1,823 s at the last review, still over the 150 CPU-minutes sought. A second
+clean-clone run of the same benches two commits later took 172.3 CPU-minutes and 1,953 s with the same
+figures, so the machine's own spread is about 8 %. fm_noise at
 fast_hot (two 85 ns runs) remains the critical path, and slow_cold's whole-circuit runs spend their full
 length on a macro that does not oscillate.
 
