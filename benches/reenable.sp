@@ -33,9 +33,9 @@ xclp  outp 0 cparasitic c=20f
 xcln  outn 0 cparasitic c=20f
 
 * seed as in osc, from 1 ns before the second edge
-* The run starts from the enabled operating point with the tank at rest, the
-* bias exactly as settled with EN high. The tank keeps no swing through the
-* EN-low: with the tails off it decays with a time constant near 0.3 ns.
+* The run starts from the enabled operating point: the bias and the
+* varactor's DC-blocked nodes are as settled with EN high, and the tank is
+* at rest. A swing carried through the EN-low would only shorten the start.
 iseed 0 outp dc 0 trrandom(2 20p {0.1n + low} 2.04u 0)
 
 .save @l.xdut.xind.l1[i] v(outp) v(outn) i(vsup) v(vsup)

@@ -355,3 +355,8 @@ wait for the work that brings their guards.
      - the drop is printed; the settled run waits for the model
      - bias_start ``gate_leak_drop_mv`` (0.70, 1.87 and 4.29 mV at slow_cold, tt and fast_hot, signoff
        sim, schematic); model_agreement against a settled run is not built
+   * - R39
+     - after 30 or 60 ns of EN-low, PRE stayed low, the tail-gate short open, and the macro did not restart
+     - high
+     - the PRE delay's ramp is pulled to VSS while EN is low
+     - rows ``reenable_*`` at every corner

@@ -1058,6 +1058,19 @@ C {lab_pin.sym} 7340 1110 0 1 {name=l287 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 7300 1080 0 0 {name=l288 sig_type=std_logic lab=delay_b}
 C {lab_pin.sym} 7340 1050 0 1 {name=l289 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 7340 1080 0 1 {name=l290 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7320 1220 0 0 {name=MN_RAMP_CLEAR
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 7340 1190 0 1 {name=l_mn_ramp_clear_d sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 7300 1220 0 0 {name=l_mn_ramp_clear_g sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 7340 1250 0 1 {name=l_mn_ramp_clear_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7340 1220 0 1 {name=l_mn_ramp_clear_b sig_type=std_logic lab=VSS}
+T {pulls the ramp down while EN is low (PRE rises about 3 ns after EN falls), so the gate short closes before the next EN edge; through R_RAMP alone that takes about 90 ns} 7470 1200 0 0 0.25 0.25 {}
 T {Tail gate filter} 8100 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 8220 100 0 0 {name=R_GATE_1
 w=0.5u

@@ -25,7 +25,7 @@ chokes `spice/srvco_choke.spice` and estimated wire loads.
 | cell | content |
 |---|---|
 | srvco_core | two followers of 13 × npn13G2 (Nx = 10), 5.3 ohm rsil loads tapped 2.9 ohm below VCC, 8.4 pF cross-coupling, 3 limiter diodes a side, 2000 µm NMOS tails whose drains (D1, D2) carry a 10 pF MIM with 4.7 ohm of damping to VSS |
-| srvco_bias | IREF mirror with enable (IREF stays on its diode while EN is low); VTAIL from a replica-sensing loop on its own node, which reaches the tails' gates through 1.2 Mohm of rhigh with 48 pF there, the line shorted until PRE by a transmission gate that opens over about 0.5 µs; a one-shot preset at EN from a cascoded master of tail fingers drives the loop node and, through the short, the gates; the loop's 300 µA pull-up charges the filter after the preset; VB = VCC − V_x with R_X halved; VVAR (the plate reference) from a filtered IREF copy into rppd; resistor-timed PRE delay |
+| srvco_bias | IREF mirror with enable (IREF stays on its diode while EN is low); VTAIL from a replica-sensing loop on its own node, which reaches the tails' gates through 1.2 Mohm of rhigh with 48 pF there, the line shorted until PRE by a transmission gate that opens over about 0.5 µs; a one-shot preset at EN from a cascoded master of tail fingers drives the loop node and, through the short, the gates; the loop's 300 µA pull-up charges the filter after the preset; VB = VCC − V_x with R_X halved; VVAR (the plate reference) from a filtered IREF copy into rppd; resistor-timed PRE delay whose ramp is pulled to VSS while EN is low, so the gate short closes before the next EN edge |
 | srvco_bank | binary bank of 120 fF cap_cmim units (2 and 4 a side) with sg13_lv switches and inverter-pair drivers; each OFF plate fed from VVAR through at least 10 Mohm of rhigh in 16 pieces, each ON plate held at VSS by a minimum NMOS gated with its switch |
 | srvco_var | per side a 10 pF cap_rfcmim block and two 142 µm sg13_lv PMOS varactors in series, the outer node on VSS and the middle at VTUNE/2 through long rhigh lines, a 40 fF cap_cmim from the tank node to the middle node that balances the stack at the tank swing, the common node on VTUNE through 0.5 Mohm with 88 pF; no precharge |
 | srvco_buf | per side 2 × npn13G2 followers fed through a capacitive tap, 320 µm NMOS sinks on VTAIL |
@@ -82,6 +82,23 @@ with 36.8 to 41.0 mA and 546 to 603 mVpp, so both mismatch rows are met. Across 
 fast_hot the tank amplitude moves by 0.21 % (filter_release). Interior coverage, the phase-noise row and
 the model's agreement wait for the model, and the coverage and swing rows bind on the extracted layout,
 which is not drawn yet.
+
+### Restart after a short EN-low
+
+The reenable bench starts the whole macro from its enabled operating point (bias and varactor nodes
+settled, tank at rest), lowers EN for 30 or 60 ns and judges the second EN edge on the start-up,
+tank-current and swing limits. The table below comes from `signoff sim` runs of the schematic netlists.
+
+| figure | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|
+| EN low 30 ns: enable to 90 % of final amplitude (ns) | 18.25 | no oscillation | 12.75 | at most 20 |
+| EN low 30 ns: tank current (mA) / swing (mVpp) | 37.66 / 575 | no oscillation | 39.14 / 645 | at least 20 / 300 |
+| EN low 60 ns: enable to 90 % of final amplitude (ns) | 19.83 | no oscillation | 13.09 | at most 20 |
+| EN low 60 ns: tank current (mA) / swing (mVpp) | 37.81 / 578 | no oscillation | 39.21 / 646 | at least 20 / 300 |
+
+The start takes 3 to 5 ns longer than osc's at tt because the varactor's DC-blocked nodes are at their
+rest here (10.18 GHz), while osc, which raises EN on a macro that was off, leaves them 0.38 V low for
+about 47 µs (9.80 GHz). slow_cold does not oscillate here either (doc/failures.md, section 14).
 
 ### Phase-noise budget (estimate from .noise)
 

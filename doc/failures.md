@@ -704,3 +704,47 @@ loses both operating points at 1.14 V (NaN in the thermal nodes through every st
 failed transient fallback). `gmin` 1e-10 or 1e-11 or a `.nodeset` on the emitters, VTAIL and VB each
 recover band 00's point and not band 11's, so none was taken. core_noise at fast_hot loses one of its 16
 sweep points the same way, with or without them (scratch decks).
+
+## 14. Restart after a short EN-low
+
+**The macro stayed off after EN was low for 30 or 60 ns.** The reenable bench starts the whole macro from
+its enabled operating point, lowers EN for 30 or 60 ns and reads the tank 39 ns after the second edge. At
+tt and fast_hot the tank stayed under 0.01 mA in both cases and measure refused every figure (reenable,
+signoff sim at tt, a scratch copy of its deck at fast_hot, schematic). Cause: the PRE delay's ramp node
+discharges through the same 90 kohm rppd that charges it, so 30 ns after EN falls it still sits near
+0.88 V, above the delay inverter's threshold. PRE stays low and the tail-gate short stays open, while
+MN_OFF_TAIL pulls the tails' gates down behind the 1.2 Mohm and 48 pF filter. At the next EN edge the
+one-shot presets only the loop node, and the gates come back through the filter over tens of
+microseconds. The benches that raise EN from a settled off state never see this, because the ramp is
+empty at time zero. Fix: MN_RAMP_CLEAR, a 1 µm NMOS from the ramp to VSS gated by enable_n. PRE now rises
+about 3 ns after EN falls at tt, the short closes, and the gates follow the loop node down, so the next EN
+edge presets the loop node and the gates together as from a settled off state. With the fix, the reenable
+bench reads as follows (signoff sim, schematic):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| EN low 30 ns: t90 (ns), tank current (mA), swing (mVpp) | 18.25, 37.66, 575 | no oscillation | 12.75, 39.14, 645 |
+| EN low 60 ns: t90 (ns), tank current (mA), swing (mVpp) | 19.83, 37.81, 578 | no oscillation | 13.09, 39.21, 646 |
+
+slow_cold does not oscillate from a settled off state either (section 13). The tails come up as fast as
+in osc (31.7 against 29.7 mA 5 ns after the edge at tt), but the start takes 3 to 5 ns longer than osc's
+15.0 ns. The difference is in the tank. osc raises EN on a macro that was off, so the emitters' EN step
+leaves the varactor's DC-blocked outer nodes 0.38 V below their rest for about 47 µs, and the frequency
+reads 9.80 GHz. After a short EN-low those nodes return to their rest, the frequency is 10.18 GHz, and the
+tank's loss outweighs the core for about 2 ns longer (tank current still falling 8 ns after the edge at
+60 ns of EN-low, rising from 7 ns in osc; scratch copies of the decks with more nodes saved, trap at
+4 ps). A one-shot reset of the same kind (a 1 µm NMOS on its capacitor) was tried and not kept: with EN
+low for 5 ns, t90 read 5.85 ns with it and 5.71 ns without. With EN low for 10 ns t90 reads 8.51 ns
+(scratch, tt).
+
+**Time step of the reenable bench.** Gear at a 4 ps step limit read t90 21.39 ns in the 30 ns case at tt,
+against 18.17 ns at 0.5 ps, because its damping slows the growing tank. Trapezoidal integration read 18.35
+and 18.18 ns at 4 and 2 ps, gear 18.22 and 18.67 ns at 1 and 2 ps, and the tank current agreed within
+0.06 % in all of them (scratch copies of the deck, schematic). The bench takes trap at 4 ps. Trap with its
+step set by the truncation error alone (20 ps limit) read 21.39 ns, since a growing swing of a few
+microamperes on volt-level nodes sets no limit. The bench adds about 13 CPU-minutes to the sign-off (5.4,
+5.5 and 2.3 minutes at tt, fast_hot and slow_cold).
+
+**Power-up with EN high is not covered.** With EN already high as VCC ramps, enable_n never rises, the
+one-shot and the ramp follow the supply, and the tails come up only as the gate filter charges. The pin
+table in the README states the power-up order instead.
