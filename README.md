@@ -40,9 +40,9 @@ The macro's pins are listed below.
 |---|---|---|---|
 | VCC, VSS | supply | 1.14 to 1.26 V | supply and ground |
 | IREF | input | NMOS V_GS | 100 µA reference current into the pin |
-| EN | input | CMOS | high enables; low turns every current off |
+| EN | input | CMOS | high enables; low turns every current off. Raise EN after VCC and IREF are up; with EN high during the supply ramp the macro starts only after the tails' gate filter has charged, far later than the start-up row |
 | VTUNE | input | 0 to 1.2 V | fine tune, DC high impedance; frequency falls as VTUNE rises |
-| B1, B0 | input | CMOS | band select; code 00 is the highest band |
+| B1, B0 | input | CMOS | band select; code 00 is the highest band. A change that turns a bit off while the macro oscillates takes effect only as the OFF plates return to VVAR through their megohm feeds, far more slowly than one that turns a bit on. The band is chosen at the operating temperature, and chosen again when the temperature moves |
 | OUTP, OUTN | output | 100 ohm differential | buffered oscillator output |
 
 ## 3. Results
