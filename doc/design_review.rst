@@ -360,3 +360,9 @@ wait for the work that brings their guards.
      - high
      - the PRE delay's ramp is pulled to VSS while EN is low
      - rows ``reenable_*`` at every corner
+   * - R40
+     - the locked corners let the cap and temperature shifts cancel; where they add (headroom crossing)
+       the bands reach only 10.218 GHz
+     - high
+     - not fixed yet: a wider tuning range
+     - crossings rows ``coverage_*`` (make crossings)

@@ -188,7 +188,7 @@ still miss their own rows (doc/failures.md, sections 4, 6, 7, 9 and 13):
 ### Crossings
 
 `make crossings` runs core_ac, core_vi, bias_start, bank, var and osc at four crossings of the
-specification's ranges, outside CI, from `crossings/srvco_crossings.toml` (which shares
+specification's ranges, and tune at the start-up and headroom crossings, outside CI, from `crossings/srvco_crossings.toml` (which shares
 `benches/common.toml` with the sign-off and repeats the locked osc rows). The table below comes from its
 run on a clone of commit "core_saturation: core_vi's largest follower V_BC at most 0.4 V at every corner"
 (schematic, 20.2 min wall time, 34.4 CPU-minutes, SIGNOFF FAIL with 16 of 31 items met).
@@ -210,8 +210,12 @@ run on a clone of commit "core_saturation: core_vi's largest follower V_BC at mo
 | osc tank current (mA) | no oscillation | no oscillation | 36.8 | 37.5 |
 | osc swing (mVpp) / t90 (ns) | | | 580 / 13.3 | 593 / 12.4 |
 | osc frequency (GHz) / power (mW) | | | 9.004 / 137.3 | 9.683 / 124.1 |
+| tune lowest to highest at the tune ends (GHz) | refused (0.87 mA) | | 8.383 to 10.218 | |
 
-Both cold crossings fail to start for the slow_cold corner's reason. At fast_hot_low the side current
+The tune row comes from `signoff sim` of tune in the crossings configuration (schematic, trapezoidal
+integration at 1 ps). Both cold crossings fail to start for the slow_cold corner's reason. At the
+headroom crossing the bands end 182 MHz below 10.4 GHz, because the cap wcs and 105 °C shifts of the
+frequency add there (doc/failures.md, section 15). At fast_hot_low the side current
 (42.20 mA against 42.5 to 47.5) and the tail current at the trough (89.3 % against 90) miss their rows,
 because the tails' V_DS is lowest at 105 °C and 1.14 V. Each crossing stands in `signoff/pending` with its
 figures.

@@ -748,3 +748,23 @@ microamperes on volt-level nodes sets no limit. The bench adds about 13 CPU-minu
 **Power-up with EN high is not covered.** With EN already high as VCC ramps, enable_n never rises, the
 one-shot and the ramp follow the supply, and the tails come up only as the gate filter charges. The pin
 table in the README states the power-up order instead.
+
+## 15. Band coverage at the crossings
+
+**The bands miss 10.4 GHz at the headroom crossing.** At ff, hbt bcs, res wcs, cap wcs, 1.26 V and 105 °C
+the four bands span 8.383 to 10.218 GHz at their tune ends, 182 MHz short of 10.4 GHz at the top, while tt
+reads 9.072 to 10.928 GHz and fast_hot 9.068 to 10.888 GHz (tune with trapezoidal integration at 1 ps,
+schematic: signoff sim of the crossings configuration at the headroom crossing, scratch copies of the deck
+split into one run a point at tt and fast_hot). Cause: the tuning range was sized for the MIM spread
+alone. At a fixed band and tune voltage the frequency also falls with temperature. The locked corners pair
+cap wcs with −40 °C and cap bcs with 105 °C, so at fast_hot the two shifts cancel, while the headroom
+crossing takes both and moves the top end 710 MHz below tt's. At the start-up crossing (ss, hbt wcs, res
+bcs, cap bcs, 1.14 V, −40 °C) tune is refused, because band 00 at VTUNE 0 reaches only 0.87 mA there
+(section 13), so the bottom end is not judged. Not fixed: the top end at tt must reach about 11.11 GHz
+before the extracted layout moves the bands down, which takes a wider range from the bank steps, the
+varactor or less fixed capacitance, each of which the frequency-noise, loss and oxide rows also bind.
+
+**Time step of the tune bench.** Gear at 2 ps read band 00 at VTUNE 0 at the headroom crossing as
+10.1866 GHz, 32 MHz under gear at 0.5 ps (10.2182 GHz). Trapezoidal integration read 10.2179, 10.2149
+and 10.2148 GHz at 1, 2 and 4 ps (scratch copies of the deck, schematic). The bench now runs trap at 1 ps,
+which took 3.4 minutes a point against about 3 minutes with gear at 2 ps, run side by side.
