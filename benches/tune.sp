@@ -39,10 +39,6 @@ ikick2 xdut.xcore.b2 0 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 
 .save @l.xdut.xind.l1[i] v(outp) v(outn)
 
-* Trapezoidal integration at 1 ps: band 00 at VTUNE 0 at the headroom crossing
-* reads within 0.3 MHz of gear at 0.5 ps, where gear at 2 ps read 32 MHz low.
-.option method=trap
-
 .control
 set num_threads=1
 let high = @vsup[dc]
@@ -66,7 +62,7 @@ foreach code 00 01 10 11
     alter vb1 dc = $&level1
     alter vb0 dc = $&level0
     alter vtune dc = $tune
-    tran 1p 15n 0 1p
+    tran 2p 15n 0 2p
 
     let itank = @l.xdut.xind.l1[i]
     let vout = v(outp) - v(outn)

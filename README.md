@@ -212,8 +212,9 @@ run on a clone of commit "core_saturation: core_vi's largest follower V_BC at mo
 | osc frequency (GHz) / power (mW) | | | 9.004 / 137.3 | 9.683 / 124.1 |
 | tune lowest to highest at the tune ends (GHz) | refused (0.87 mA) | | 8.383 to 10.218 | |
 
-The tune row comes from `signoff sim` of tune in the crossings configuration (schematic, trapezoidal
-integration at 1 ps). Both cold crossings fail to start for the slow_cold corner's reason. At the
+The tune row comes from `signoff sim` of tune in the crossings configuration with trapezoidal integration
+at 1 ps (schematic). The deck itself runs gear at 2 ps, which reads about 0.3 % low, because trap doubled
+the time of each tune point in CI (doc/failures.md, section 15). Both cold crossings fail to start for the slow_cold corner's reason. At the
 headroom crossing the bands end 182 MHz below 10.4 GHz, because the cap wcs and 105 °C shifts of the
 frequency add there (doc/failures.md, section 15). At fast_hot_low the side current
 (42.20 mA against 42.5 to 47.5) and the tail current at the trough (89.3 % against 90) miss their rows,

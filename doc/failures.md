@@ -766,5 +766,11 @@ varactor or less fixed capacitance, each of which the frequency-noise, loss and 
 
 **Time step of the tune bench.** Gear at 2 ps read band 00 at VTUNE 0 at the headroom crossing as
 10.1866 GHz, 32 MHz under gear at 0.5 ps (10.2182 GHz). Trapezoidal integration read 10.2179, 10.2149
-and 10.2148 GHz at 1, 2 and 4 ps (scratch copies of the deck, schematic). The bench now runs trap at 1 ps,
-which took 3.4 minutes a point against about 3 minutes with gear at 2 ps, run side by side.
+and 10.2148 GHz at 1, 2 and 4 ps (scratch copies of the deck, schematic), and the figures of this section
+come from trap at 1 ps. With the deck on trap at 1 ps, `.ci/run` on a clean clone (commit "tune:
+trapezoidal integration at 1 ps, and the coverage rows at the headroom and start-up crossings") ended
+SIGNOFF OPEN with the same figures as the scratch copies, but took 233.8 CPU-minutes and 2,807 s. A tune
+point took about 3.4 minutes with trap at any step from 1 to 4 ps, against about 1.5 minutes with gear at
+2 ps after the first point (scratch copies and signoff sim at the headroom crossing), so the deck went back
+to gear at 2 ps, which reads the frequencies about 0.3 % low. Not fixed: the coverage rows at the
+crossings need a converged step that CI's CPU time can carry.
