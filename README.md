@@ -54,7 +54,10 @@ every corner", every block as transistors, no extracted layout). `.ci/run` on a 
 filter_release, printed the same figures apart from filter_release's step (0.212 against 0.213 %), ended
 SIGNOFF OPEN with 25 of 53 items met, and took 1,769 s and 159.9 CPU-minutes on 8 cores. A second
 clean-clone run, of commit "Failure notes: the gate-leakage figures of section 13 name the bench change
-that made them", printed the same figures and took 1,953 s and 172.3 CPU-minutes. Nothing here comes from the model, which is not built yet. The
+that made them", printed the same figures and took 1,953 s and 172.3 CPU-minutes. `.ci/run` on a clean clone
+of commit "tune: back to gear at 2 ps", which adds the ramp reset to srvco_bias and the reenable bench,
+printed the same figures apart from three bias_start rows of section 4 (taken from it), ended SIGNOFF OPEN
+with 25 of 59 items met, and took 2,638 s and 198.8 CPU-minutes. Nothing here comes from the model, which is not built yet. The
 corners are the locked ones, whose extremes take the rsil skew that adds to their temperature (section 5).
 
 | figure | tt | slow_cold | fast_hot | row |
@@ -87,7 +90,8 @@ which is not drawn yet.
 
 The reenable bench starts the whole macro from its enabled operating point (bias and varactor nodes
 settled, tank at rest), lowers EN for 30 or 60 ns and judges the second EN edge on the start-up,
-tank-current and swing limits. The table below comes from `signoff sim` runs of the schematic netlists.
+tank-current and swing limits. The table below comes from `signoff sim` runs of the schematic netlists,
+and the clean-clone CI run named above printed the same figures.
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
@@ -148,10 +152,10 @@ Each leaf has its own bench in `benches/`, whose figures are the project's own r
 | bias_start | VB settling after EN (ns) | 19.7 | 21.9 | 19.5 | at most 6, open |
 | bias_start | filtered IREF settling after EN (ns) | 0 | 0 | 0 | at most 6, met |
 | bias_start | end of the VTAIL preset after EN (ns) | 4.4 | 5.1 | 4.1 | 4 to 5, open |
-| bias_start | tail current at the end of the preset (% of final) | 71.9 | 40.2 | 88.0 | 98 to 102, open |
-| bias_start | tail current overshoot (%) | 0.77 | 0.30 | 1.05 | at most 5, met |
+| bias_start | tail current at the end of the preset (% of final) | 72.0 | 40.3 | 88.0 | 98 to 102, open |
+| bias_start | tail current overshoot (%) | 0.77 | 0.30 | 1.06 | at most 5, met |
 | bias_start | VVAR settling after EN (ns) | 5.9 | 6.9 | 5.5 | at most 10, met |
-| bias_start | precharge release after EN (ns) | 53.6 | 55.7 | 53.3 | 40 to 80, met |
+| bias_start | precharge release after EN (ns) | 53.7 | 55.9 | 53.4 | 40 to 80, met |
 | bias_start | V_x = VCC − VB (mV) | 25.1 | 16.8 | 35.6 | 20 to 45, missed at slow_cold |
 | bias_start | bias cell supply current (mA) | 3.83 | 3.72 | 3.92 | at most 4 at tt, met |
 | bias_start | VVAR supply slope (mV/V) | 294 | 267 | 345 | at most 20, open |

@@ -602,6 +602,12 @@ figures, so the machine's own spread is about 8 %. fm_noise at
 fast_hot (two 85 ns runs) remains the critical path, and slow_cold's whole-circuit runs spend their full
 length on a macro that does not oscillate.
 
+**The reenable bench over the bar.** With reenable (section 14) `.ci/run` on a clean clone of commit "tune:
+back to gear at 2 ps" took 2,638 s and 198.8 CPU-minutes, against 159.9 and 172.3 in the two runs before
+it, both over the 150 CPU-minute bar and the second over 30 minutes. reenable alone took 5.4, 5.5 and 2.3
+minutes at tt, fast_hot and slow_cold on an idle machine (signoff sim); its runs spend about half their
+steps in the EN-low phase, at the 4 ps step that the growing tank needs afterwards. Not fixed.
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
