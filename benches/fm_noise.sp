@@ -68,7 +68,7 @@ rsup  vsup vcc 10m
 
 * reference, enable held high, band 00, steepest tune point
 * VTUNE 0.725 V: the var bench's C(VTUNE) at tt is steepest between 0.70
-* and 0.75 V (200.7 fF/V on its 50 mV grid).
+* and 0.75 V (179.2 fF/V on its 50 mV grid).
 iref  0 iref 100u
 rref  iref 0 1meg
 ven   ensrc 0 {vdd}

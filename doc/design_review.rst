@@ -277,7 +277,7 @@ slow_cold.
      - the shortcut K²S_v/(4Δf²) undercounts the common node
      - medium
      - every node's df/dv stepped in the oscillating macro against an unstepped run; the middle
-       nodes did not cancel until a 40 fF cap from X/Y balanced the stack, and their slope is the
+       nodes did not cancel until a cap from X/Y (47 fF now) balanced the stack, and their slope is the
        centred one (−8.2 to −31.5 MHz/V)
      - row ``fm_var_lines``: −125.1, −121.6 and −120.4 dBc/Hz (same run); var prints the middle
        node's balance (−0.7 to +1.6 %)
@@ -364,5 +364,5 @@ wait for the work that brings their guards.
      - the locked corners let the cap and temperature shifts cancel; where they add (headroom crossing)
        the bands reach only 10.218 GHz
      - high
-     - not fixed yet: a wider tuning range
+     - narrower bank switches, 130 fF units, 124 µm varactors and a lighter buffer tap: 10.433 GHz there
      - crossings rows ``coverage_*`` (make crossings)

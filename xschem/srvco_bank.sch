@@ -126,8 +126,8 @@ Minimum size, so its drain junction adds little to the plate and it leaks under 
 T {bit 1 branch} 960 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=Mswitch1
 l=0.13u
-w=2000u
-ng=100
+w=1600u
+ng=80
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -136,84 +136,86 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l27 sig_type=std_logic lab=plate_x1}
 C {lab_pin.sym} 980 0 0 0 {name=l28 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=plate_y1}
 C {lab_pin.sym} 1020 0 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {0.29 ohm on
-wider buys little loss
-for more off C} 1060 -10 0 0 0.2 0.2 {}
+T {0.36 ohm on; the overlap and
+junction of each um add 0.55 fF
+of off C, so the width is the
+least that keeps code 11 under
+0.3 ohm at fast_hot} 1060 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -70 0 0 {name=Cx1a
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1400 -100 0 1 {name=l31 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1400 -40 0 1 {name=l32 sig_type=std_logic lab=plate_x1}
 C {sg13g2_pr/cap_cmim.sym} 1400 90 0 0 {name=Cy1a
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1400 60 0 1 {name=l33 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1400 120 0 1 {name=l34 sig_type=std_logic lab=plate_y1}
 C {sg13g2_pr/cap_cmim.sym} 1480 -70 0 0 {name=Cx1b
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1480 -100 0 1 {name=l35 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1480 -40 0 1 {name=l36 sig_type=std_logic lab=plate_x1}
 C {sg13g2_pr/cap_cmim.sym} 1480 90 0 0 {name=Cy1b
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1480 60 0 1 {name=l37 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1480 120 0 1 {name=l38 sig_type=std_logic lab=plate_y1}
 C {sg13g2_pr/cap_cmim.sym} 1560 -70 0 0 {name=Cx1c
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1560 -100 0 1 {name=l39 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1560 -40 0 1 {name=l40 sig_type=std_logic lab=plate_x1}
 C {sg13g2_pr/cap_cmim.sym} 1560 90 0 0 {name=Cy1c
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1560 60 0 1 {name=l41 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1560 120 0 1 {name=l42 sig_type=std_logic lab=plate_y1}
 C {sg13g2_pr/cap_cmim.sym} 1640 -70 0 0 {name=Cx1d
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1640 -100 0 1 {name=l43 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1640 -40 0 1 {name=l44 sig_type=std_logic lab=plate_x1}
 C {sg13g2_pr/cap_cmim.sym} 1640 90 0 0 {name=Cy1d
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1640 60 0 1 {name=l45 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1640 120 0 1 {name=l46 sig_type=std_logic lab=plate_y1}
-T {4 x 120 fF units a side} 1400 -170 0 0 0.2 0.2 {}
+T {4 x 130 fF units a side} 1400 -170 0 0 0.2 0.2 {}
 T {bottom plates, 10 %} 1700 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1720 -70 0 0 {name=Cbottom_x1
 model=cparasitic
-C=48f
+C=52f
 spiceprefix=X}
 C {lab_pin.sym} 1720 -100 0 1 {name=l47 sig_type=std_logic lab=plate_x1}
 C {lab_pin.sym} 1720 -40 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1720 90 0 0 {name=Cbottom_y1
 model=cparasitic
-C=48f
+C=52f
 spiceprefix=X}
 C {lab_pin.sym} 1720 60 0 1 {name=l49 sig_type=std_logic lab=plate_y1}
 C {lab_pin.sym} 1720 120 0 1 {name=l50 sig_type=std_logic lab=VSS}
@@ -338,8 +340,8 @@ T {holds as bit 1} 580 650 0 0 0.2 0.2 {}
 T {bit 0 branch} 960 330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=Mswitch0
 l=0.13u
-w=1000u
-ng=50
+w=800u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -351,47 +353,47 @@ C {lab_pin.sym} 1020 500 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {half of bit 1} 1060 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 430 0 0 {name=Cx0a
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1400 400 0 1 {name=l85 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1400 460 0 1 {name=l86 sig_type=std_logic lab=plate_x0}
 C {sg13g2_pr/cap_cmim.sym} 1400 590 0 0 {name=Cy0a
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1400 560 0 1 {name=l87 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1400 620 0 1 {name=l88 sig_type=std_logic lab=plate_y0}
 C {sg13g2_pr/cap_cmim.sym} 1480 430 0 0 {name=Cx0b
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1480 400 0 1 {name=l89 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1480 460 0 1 {name=l90 sig_type=std_logic lab=plate_x0}
 C {sg13g2_pr/cap_cmim.sym} 1480 590 0 0 {name=Cy0b
 model=cap_cmim
-w=8.9e-6
-l=8.9e-6
+w=9.3e-6
+l=9.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1480 560 0 1 {name=l91 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1480 620 0 1 {name=l92 sig_type=std_logic lab=plate_y0}
-T {2 x 120 fF units a side} 1400 330 0 0 0.2 0.2 {}
+T {2 x 130 fF units a side} 1400 330 0 0 0.2 0.2 {}
 T {bottom plates, 10 %} 1540 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1560 430 0 0 {name=Cbottom_x0
 model=cparasitic
-C=24f
+C=26f
 spiceprefix=X}
 C {lab_pin.sym} 1560 400 0 1 {name=l93 sig_type=std_logic lab=plate_x0}
 C {lab_pin.sym} 1560 460 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1560 590 0 0 {name=Cbottom_y0
 model=cparasitic
-C=24f
+C=26f
 spiceprefix=X}
 C {lab_pin.sym} 1560 560 0 1 {name=l95 sig_type=std_logic lab=plate_y0}
 C {lab_pin.sym} 1560 620 0 1 {name=l96 sig_type=std_logic lab=VSS}

@@ -12,11 +12,11 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=VTAIL}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=OUTN}
 T {side 1: X to OUTP} 0 -700 0 0 0.5 0.5 {}
-T {tap: series cap from the tank, shunt cap to VSS, about 0.3 of the swing; kept small, since its load moves every band down} 0 -650 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 50 -550 0 0 {name=CT1 model=cap_cmim w=6.1e-6 l=6.1e-6 m=1 spiceprefix=X}
+T {tap: series cap from the tank, shunt cap to VSS, about a quarter of the swing; kept small, since its load moves every band down} 0 -650 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 50 -550 0 0 {name=CT1 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 50 -580 0 0 {name=l1 sig_type=std_logic lab=X}
 C {lab_pin.sym} 50 -520 0 0 {name=l2 sig_type=std_logic lab=BB1}
-C {sg13g2_pr/cap_cmim.sym} 200 -550 0 0 {name=CS1 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -550 0 0 {name=CS1 model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -580 0 0 {name=l3 sig_type=std_logic lab=BB1}
 C {lab_pin.sym} 200 -520 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {base bias from VCC, 10 uA of base current} 0 -450 0 0 0.3 0.3 {}
@@ -51,11 +51,11 @@ C {sg13g2_pr/cap_cpara.sym} 950 -550 0 0 {name=CPT1 model=cparasitic C=10f spice
 C {lab_pin.sym} 950 -580 0 0 {name=l23 sig_type=std_logic lab=X}
 C {lab_pin.sym} 950 -520 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {side 2: Y to OUTN} 1200 -700 0 0 0.5 0.5 {}
-T {tap: series cap from the tank, shunt cap to VSS, about 0.3 of the swing; kept small, since its load moves every band down} 1200 -650 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 -550 0 0 {name=CT2 model=cap_cmim w=6.1e-6 l=6.1e-6 m=1 spiceprefix=X}
+T {tap: series cap from the tank, shunt cap to VSS, about a quarter of the swing; kept small, since its load moves every band down} 1200 -650 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 -550 0 0 {name=CT2 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 -580 0 0 {name=l25 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1250 -520 0 0 {name=l26 sig_type=std_logic lab=BB2}
-C {sg13g2_pr/cap_cmim.sym} 1400 -550 0 0 {name=CS2 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -550 0 0 {name=CS2 model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -580 0 0 {name=l27 sig_type=std_logic lab=BB2}
 C {lab_pin.sym} 1400 -520 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {base bias from VCC, 10 uA of base current} 1200 -450 0 0 0.3 0.3 {}

@@ -26,9 +26,9 @@ chokes `spice/srvco_choke.spice` and estimated wire loads.
 |---|---|
 | srvco_core | two followers of 13 × npn13G2 (Nx = 10), 5.3 ohm rsil loads tapped 2.9 ohm below VCC, 8.4 pF cross-coupling, 3 limiter diodes a side, 2000 µm NMOS tails whose drains (D1, D2) carry a 10 pF MIM with 4.7 ohm of damping to VSS |
 | srvco_bias | IREF mirror with enable (IREF stays on its diode while EN is low); VTAIL from a replica-sensing loop on its own node, which reaches the tails' gates through 1.2 Mohm of rhigh with 48 pF there, the line shorted until PRE by a transmission gate that opens over about 0.5 µs; a one-shot preset at EN from a cascoded master of tail fingers drives the loop node and, through the short, the gates; the loop's 300 µA pull-up charges the filter after the preset; VB = VCC − V_x with R_X halved; VVAR (the plate reference) from a filtered IREF copy into rppd; resistor-timed PRE delay whose ramp is pulled to VSS while EN is low, so the gate short closes before the next EN edge |
-| srvco_bank | binary bank of 120 fF cap_cmim units (2 and 4 a side) with sg13_lv switches and inverter-pair drivers; each OFF plate fed from VVAR through at least 10 Mohm of rhigh in 16 pieces, each ON plate held at VSS by a minimum NMOS gated with its switch |
-| srvco_var | per side a 10 pF cap_rfcmim block and two 142 µm sg13_lv PMOS varactors in series, the outer node on VSS and the middle at VTUNE/2 through long rhigh lines, a 40 fF cap_cmim from the tank node to the middle node that balances the stack at the tank swing, the common node on VTUNE through 0.5 Mohm with 88 pF; no precharge |
-| srvco_buf | per side 2 × npn13G2 followers fed through a capacitive tap, 320 µm NMOS sinks on VTAIL |
+| srvco_bank | binary bank of 130 fF cap_cmim units (2 and 4 a side) with 800 and 1600 µm sg13_lv switches and inverter-pair drivers; each OFF plate fed from VVAR through at least 10 Mohm of rhigh in 16 pieces, each ON plate held at VSS by a minimum NMOS gated with its switch |
+| srvco_var | per side a 10 pF cap_rfcmim block and two 124 µm sg13_lv PMOS varactors in series, the outer node on VSS and the middle at VTUNE/2 through long rhigh lines, a 47 fF cap_cmim from the tank node to the middle node that balances the stack at the tank swing, the common node on VTUNE through 0.5 Mohm with 88 pF; no precharge |
+| srvco_buf | per side 2 × npn13G2 followers fed through a capacitive tap (41 fF series, 61 fF shunt), 320 µm NMOS sinks on VTAIL |
 | srvco_ind | 2 × (0.25 nH + 1.5708 ohm), the specification's lumped inductor, outside the drawn core |
 | srvco_choke | one a side from D1, D2 to E1, E2: 0.5 nH, 0.3 ohm DC, 314 ohm in parallel (Q = 10 at 10 GHz), an external part like the tank inductor |
 
@@ -214,13 +214,16 @@ run on a clone of commit "core_saturation: core_vi's largest follower V_BC at mo
 | osc tank current (mA) | no oscillation | no oscillation | 36.8 | 37.5 |
 | osc swing (mVpp) / t90 (ns) | | | 580 / 13.3 | 593 / 12.4 |
 | osc frequency (GHz) / power (mW) | | | 9.004 / 137.3 | 9.683 / 124.1 |
-| tune lowest to highest at the tune ends (GHz) | refused (0.87 mA) | | 8.383 to 10.218 | |
+| tune lowest to highest at the tune ends (GHz) | refused (0.63 mA) | | 8.276 to 10.433 | |
 
-The tune row comes from `signoff sim` of tune in the crossings configuration with trapezoidal integration
-at 1 ps (schematic). The deck itself runs gear at 2 ps, which reads about 0.3 % low, because trap doubled
-the time of each tune point in CI (doc/failures.md, section 15). Both cold crossings fail to start for the slow_cold corner's reason. At the
-headroom crossing the bands end 182 MHz below 10.4 GHz, because the cap wcs and 105 °C shifts of the
-frequency add there (doc/failures.md, section 15). At fast_hot_low the side current
+The other rows of the table were run before the tuning range was widened (doc/failures.md, section 15),
+which changed the bank, the varactor and the buffer's tap. The tune row comes from the netlists after that
+change, from copies of the tune deck split into one run a point with trapezoidal integration at 1 ps
+(schematic). The deck itself runs gear at 2 ps, which reads about 0.3 % low, because trap doubled the
+time of each tune point in CI (doc/failures.md, section 15). With it, `signoff sim` of tune in the
+crossings configuration reads 8.248 to 10.410 GHz at the headroom crossing, with 42 MHz of overlap. Both cold crossings fail to start for the
+slow_cold corner's reason. At the headroom crossing, where the cap wcs and 105 °C shifts of the frequency
+add, the bands now end 33 MHz above 10.4 GHz, with 33 MHz of overlap. At fast_hot_low the side current
 (42.20 mA against 42.5 to 47.5) and the tail current at the trough (89.3 % against 90) miss their rows,
 because the tails' V_DS is lowest at 105 °C and 1.14 V. Each crossing stands in `signoff/pending` with its
 figures.

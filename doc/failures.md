@@ -757,18 +757,61 @@ table in the README states the power-up order instead.
 
 ## 15. Band coverage at the crossings
 
-**The bands miss 10.4 GHz at the headroom crossing.** At ff, hbt bcs, res wcs, cap wcs, 1.26 V and 105 °C
-the four bands span 8.383 to 10.218 GHz at their tune ends, 182 MHz short of 10.4 GHz at the top, while tt
-reads 9.072 to 10.928 GHz and fast_hot 9.068 to 10.888 GHz (tune with trapezoidal integration at 1 ps,
+**The bands missed 10.4 GHz at the headroom crossing.** At ff, hbt bcs, res wcs, cap wcs, 1.26 V and 105 °C
+the four bands spanned 8.383 to 10.218 GHz at their tune ends, 182 MHz short of 10.4 GHz at the top, while
+tt read 9.072 to 10.928 GHz and fast_hot 9.068 to 10.888 GHz (tune with trapezoidal integration at 1 ps,
 schematic: signoff sim of the crossings configuration at the headroom crossing, scratch copies of the deck
 split into one run a point at tt and fast_hot). Cause: the tuning range was sized for the MIM spread
 alone. At a fixed band and tune voltage the frequency also falls with temperature. The locked corners pair
 cap wcs with −40 °C and cap bcs with 105 °C, so at fast_hot the two shifts cancel, while the headroom
-crossing takes both and moves the top end 710 MHz below tt's. At the start-up crossing (ss, hbt wcs, res
-bcs, cap bcs, 1.14 V, −40 °C) tune is refused, because band 00 at VTUNE 0 reaches only 0.87 mA there
-(section 13), so the bottom end is not judged. Not fixed: the top end at tt must reach about 11.11 GHz
-before the extracted layout moves the bands down, which takes a wider range from the bank steps, the
-varactor or less fixed capacitance, each of which the frequency-noise, loss and oxide rows also bind.
+crossing takes both and moves the top end about 700 MHz below tt's. The start-up crossing (ss, hbt wcs,
+res bcs, cap bcs, 1.14 V, −40 °C) moves the bottom end about 570 MHz above tt's.
+
+The temperature shift comes from the core, not from the tank's capacitors. In scratch .ac runs of the
+whole macro at its operating point (tt, band 00, VTUNE 0) the capacitance across X–Y reads 379.6, 379.7
+and 380.3 fF at −40, 27 and 105 °C, while the core port's impedance at 10 GHz reads −4.54 + j2.55,
+−5.11 + j3.89 and −5.09 + j5.53 ohm. About 3 ohm of reactance over the temperature range moves the series
+resonance by about 480 MHz (Δf ≈ ΔX / 4πL). Why the core's reactance grows with temperature was not
+examined.
+
+The bands must therefore span about 1.54 in capacitance at tt, against 1.45. Each element sets the ratio
+as follows (kit devices at tt, scratch .ac runs):
+- The bank's off capacitance is 0.55 fF per µm of switch (0.37 of gate overlap, 0.18 of junction), and
+  the switch's on resistance is 570 ohm·µm. The 0.3 ohm loss row at fast_hot therefore sets the least
+  switch width, and with it the bank's off capacitance.
+- The varactor's own ratio is 2.6 at L = 0.3 µm. A 1 µm device reads 3.9 in the kit model, but the
+  quasi-static model leaves out the channel resistance, which grows with L², so longer devices were not
+  used.
+- Fixed capacitance (buffer tap, wires) lowers the ratio, and trading bank against varactor does not
+  raise it, since both add about 2.4 fF at the bottom end for each fF at the top.
+
+Three attempts were recorded (tune split into one run a point, trapezoidal integration at 1 ps, scratch
+copies of the netlists, schematic):
+1. Switches of 1600 and 800 µm (from 2000 and 1000), 130 fF MIM units (from 120), and varactors of 124 µm
+   (from 142) with a 35 fF well estimate. tt 8.929 to 11.058 GHz with 98 MHz of overlap, headroom crossing
+   8.243 to 10.370 GHz (30 MHz short) with 32 MHz. fm_noise at tt (signoff sim) read the varactor lines at
+   −122.4 dBc/Hz against −124.8 before, because the middle node's df/dv rose from −9.0 to −22.4 MHz/V, and
+   the plates at −122.3 against −125.0, because the narrower switch leaves a smaller plate node that is
+   noisier and couples more of its voltage into the tank.
+2. The first, with the buffer's tap taken from 6.1 and 8.5 µm squares to 5.2 and 6.4 µm, which keeps its
+   division near a quarter and takes about 6 fF off both ends. tt 8.976 to 11.145 GHz, headroom crossing
+   8.287 to 10.456 GHz.
+3. The second, with the balance capacitor set for a null of the middle node's df/dv in oscillation
+   rather than for the var bench's small-signal balance. At tt, band 00, VTUNE 0.725 V (shortened copies
+   of the fm_noise deck) the middle read −24.2, −19.7, −1.3 and +13.0 MHz/V with 4.6, 5.12, 5.6 and
+   6.1 µm squares, and 5.6 µm (47 fF) was built. tt 8.963 to 11.122 GHz with 99 MHz of overlap, headroom
+   crossing 8.276 to 10.433 GHz with 33 MHz, fast_hot 8.991 to 11.096 GHz with 197 MHz (with the 5.12 µm
+   square).
+
+The third is built. With it fm_noise reads, at tt and fast_hot (a scratch copy of its deck at tt, signoff
+sim at fast_hot): varactor lines −124.9 and −122.9 dBc/Hz, common mode −123.6 and −121.5, plates −122.2
+and −121.0, references −124.3 and −121.6. The plates lose about 3 dB to the narrower switches and still
+meet −120, and every fm row that held before still holds. signoff sim of tune in the crossings
+configuration, on gear at 2 ps, reads 8.248 to 10.410 GHz at the headroom crossing with 42 MHz of
+overlap. The top end at the headroom crossing has only 33 MHz to spare before the extracted
+layout adds its wiring. The start-up crossing is still refused by tune, because its tank current stays
+under 20 mA (section 13). There the bottom end reads 9.529 GHz at 14.5 mA (the third attempt's netlists with the 5.12 µm balance
+capacitor).
 
 **Time step of the tune bench.** Gear at 2 ps read band 00 at VTUNE 0 at the headroom crossing as
 10.1866 GHz, 32 MHz under gear at 0.5 ps (10.2182 GHz). Trapezoidal integration read 10.2179, 10.2149
