@@ -34,8 +34,9 @@ xcln  outn 0 cparasitic c=20f
 * whose 1 ps steps would set this 82 ns run's length.
 iseed 0 outp pwl(0 0 6n 0 6.02n 100u 6.07n 100u 6.09n 0)
 
-* KLU, as in osc: the run starts from the disabled macro's operating point
-.option klu
+* KLU, as in osc: the run starts from the disabled macro's operating point,
+* which at fast_hot needs gmin 1e-10 as in osc (doc/failures.md, section 15)
+.option klu gmin=1e-10
 
 .csparam vdd = {vdd}
 .save v(xdut.xbias.pre) @l.xdut.xind.l1[i]

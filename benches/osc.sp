@@ -32,8 +32,7 @@ xcln  outn 0 cparasitic c=20f
 * start-up seed: the load's thermal noise, sqrt(4kT/100) over 25 GHz (a new
 * Gaussian value every 20 ps, so the density 4kT/100 reaches past the
 * 10 GHz it seeds). A value every 1 ps, with 9.1 uA over 500 GHz, put a
-* breakpoint every picosecond and 180,000 time points into the run; the
-* 0.5 ps step limit keeps the frequency within 1 MHz of that run at tt
+* breakpoint every picosecond and 180,000 time points into the run
 * (doc/failures.md, section 11).
 iseed 0 outp dc 0 trrandom(2 20p 0 2.04u 0)
 
@@ -43,13 +42,21 @@ iseed 0 outp dc 0 trrandom(2 20p 0 2.04u 0)
 * push's band 00 at tt.
 .option klu
 
+* Trapezoidal integration at a 1 ps step limit reads tt's figures within
+* 0.4 MHz, 0.01 mA and 0.1 mVpp of gear at 0.5 ps, in about two thirds of
+* the time; gear at 1 ps reads 5.5 MHz low. gmin 1e-10: with the default
+* 1e-12 the disabled macro's operating point at fast_hot fails through
+* every homotopy at the bias's replica HBT; 1e-10 moves tt's figures by
+* under 0.5 MHz and 0.01 mA (doc/failures.md, sections 12 and 15).
+.option method=trap gmin=1e-10
+
 .save i(vsup) v(vsup) v(outp) v(outn) v(xdut.e1) v(xdut.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 + v(xdut.xcore.t1) v(xdut.xcore.t2) v(vcc) @l.xdut.xind.l1[i]
 + @q.xdut.xcore.xd1_1.qnpn13g2[ic] @q.xdut.xcore.xd1_1.qnpn13g2[ib]
 
 .control
 set num_threads=1
-tran 1p 40n 0 0.5p
+tran 1p 40n 0 1p
 let itank = @l.xdut.xind.l1[i]
 let vout = v(outp) - v(outn)
 let psup = -i(vsup) * v(vsup)

@@ -39,6 +39,11 @@ ikick2 xdut.xcore.b2 0 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 
 .save @l.xdut.xind.l1[i] v(outp) v(outn)
 
+* Trapezoidal integration at 1 ps: band 00 at VTUNE 0 at the headroom
+* crossing reads 3.4 MHz under trap at 0.5 ps, where gear at 2 ps reads
+* 26 MHz under it (doc/failures.md, section 15).
+.option method=trap
+
 .control
 set num_threads=1
 let high = @vsup[dc]
@@ -62,7 +67,7 @@ foreach code 00 01 10 11
     alter vb1 dc = $&level1
     alter vb0 dc = $&level0
     alter vtune dc = $tune
-    tran 2p 15n 0 2p
+    tran 1p 15n 0 1p
 
     let itank = @l.xdut.xind.l1[i]
     let vout = v(outp) - v(outn)

@@ -608,6 +608,13 @@ it, both over the 150 CPU-minute bar and the second over 30 minutes. reenable al
 minutes at tt, fast_hot and slow_cold on an idle machine (signoff sim); its runs spend about half their
 steps in the EN-low phase, at the 4 ps step that the growing tank needs afterwards. Not fixed.
 
+**osc on trapezoidal integration at 1 ps.** Scratch copies of the CI run's osc deck with gmin = 1e-10
+(section 15), side by side on the same machine, took 215.8 s at tt with gear at 0.5 ps, 147.5 s with gear
+at 1 ps and 136.3 s with trap at 1 ps, and at fast_hot 208.4, 112.1 and 111.1 s. At tt trap at 1 ps read
+9.84827 GHz, 36.690 mA, 547.39 mVpp and a t90 of 15.323 ns against 9.84793 GHz, 36.698 mA, 547.49 mVpp and
+15.326 ns with gear at 0.5 ps, where gear at 1 ps read 9.84242 GHz. osc runs 14 times in the sign-off, so
+trap at 1 ps saves about a third of its 47 bench-minutes. Taken.
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
@@ -814,12 +821,34 @@ under 20 mA (section 13). There the bottom end reads 9.529 GHz at 14.5 mA (the t
 capacitor).
 
 **Time step of the tune bench.** Gear at 2 ps read band 00 at VTUNE 0 at the headroom crossing as
-10.1866 GHz, 32 MHz under gear at 0.5 ps (10.2182 GHz). Trapezoidal integration read 10.2179, 10.2149
-and 10.2148 GHz at 1, 2 and 4 ps (scratch copies of the deck, schematic), and the figures of this section
-come from trap at 1 ps. With the deck on trap at 1 ps, `.ci/run` on a clean clone (commit "tune:
-trapezoidal integration at 1 ps, and the coverage rows at the headroom and start-up crossings") ended
-SIGNOFF OPEN with the same figures as the scratch copies, but took 233.8 CPU-minutes and 2,807 s. A tune
-point took about 3.4 minutes with trap at any step from 1 to 4 ps, against about 1.5 minutes with gear at
-2 ps after the first point (scratch copies and signoff sim at the headroom crossing), so the deck went back
-to gear at 2 ps, which reads the frequencies about 0.3 % low. Not fixed: the coverage rows at the
-crossings need a converged step that CI's CPU time can carry.
+10.1866 GHz, 32 MHz under gear at 0.5 ps (10.2182 GHz), before the range change. Trapezoidal integration
+read 10.2179, 10.2149 and 10.2148 GHz at 1, 2 and 4 ps (scratch copies of the deck, schematic). With the
+deck on trap at 1 ps, `.ci/run` on a clean clone (commit "tune: trapezoidal integration at 1 ps, and the
+coverage rows at the headroom and start-up crossings") took 233.8 CPU-minutes and 2,807 s, and a tune
+point took about 3.4 minutes against about 1.5 with gear at 2 ps, so the deck went back to gear at 2 ps.
+On the built netlists of this section that cost did not come back. Scratch copies of the deck, one run a
+point, side by side on the same machine (ngspice user time):
+
+| case | trap at 1 ps | gear at 2 ps |
+|---|---|---|
+| headroom crossing, band 00, VTUNE 0 | 10.4331 GHz, 94.5 s | 10.4103 GHz, 106.1 s |
+| tt, all eight points | 8.963 to 11.122 GHz, 351 s | 8.940 to 11.074 GHz, 295 s |
+| fast_hot, band 00 at VTUNE 0 and band 11 at 1.26 V | 11.0823 and 8.9830 GHz, 172 s | 11.0569 and 8.9488 GHz, 164 s |
+| slow_cold, band 00, VTUNE 0 (no oscillation) | 52.6 s | 29.2 s |
+
+At the headroom point trap read 10.4365 GHz at 0.5 ps and 10.4298 GHz at 2 ps, and gear 10.4224 GHz at
+1 ps. Why the earlier trap runs took twice as long was not found. Fix: tune runs trap at 1 ps again, 3.4 MHz
+under trap at 0.5 ps at the headroom point, and osc moves to trap at 1 ps to pay for it (section 12).
+
+**The range change broke the disabled macro's operating point at fast_hot.** In the clean-clone CI run of
+commit "Tuning range: narrower bank switches, 130 fF units, 124 um varactors, a lighter buffer tap",
+osc at fast_hot (both its runs, at 1.26 V) and filter_release at fast_hot gave no figures. The operating
+point of the disabled macro, from which both start, went through dynamic gmin, true gmin and source
+stepping to the transient fallback, which stopped with "timestep too small" at the bias's replica HBT, as
+in section 7. In scratch operating points of the osc deck at fast_hot, the bank's netlist from before the
+change converged, while the varactor's or the buffer's alone did not, nor did Sparse in place of KLU.
+Fix: gmin = 1e-10 in osc and filter_release. Their operating points then converge at tt, slow_cold and
+fast_hot, and osc at tt moves by 0.4 MHz, 0.005 mA and 0.08 mVpp (9.84793 GHz, 36.698 mA, 547.49 mVpp,
+gear at 0.5 ps, scratch copy of the CI run's deck). osc at fast_hot then reads 33.95 mA, 551.2 mVpp and a
+t90 of 11.60 ns, where the last run before the change read 37.48 mA, 600 mVpp and 11.3 ns; the cause of the
+lower amplitude was not traced. filter_release at fast_hot reads a 0.178 % step.
