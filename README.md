@@ -47,42 +47,40 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The tables below give the figures of the whole circuit from a sign-off run of the schematic netlists
-(`signoff run` on a clone of commit "core_saturation: core_vi's largest follower V_BC at most 0.4 V at
-every corner", every block as transistors, no extracted layout). `.ci/run` on a clean clone of commit
-"Pending, README and review from the sign-off run at the re-skewed corners", which adds KLU to osc and
-filter_release, printed the same figures apart from filter_release's step (0.212 against 0.213 %), ended
-SIGNOFF OPEN with 25 of 53 items met, and took 1,769 s and 159.9 CPU-minutes on 8 cores. A second
-clean-clone run, of commit "Failure notes: the gate-leakage figures of section 13 name the bench change
-that made them", printed the same figures and took 1,953 s and 172.3 CPU-minutes. `.ci/run` on a clean clone
-of commit "tune: back to gear at 2 ps", which adds the ramp reset to srvco_bias and the reenable bench,
-printed the same figures apart from three bias_start rows of section 4 (taken from it), ended SIGNOFF OPEN
-with 25 of 59 items met, and took 2,638 s and 198.8 CPU-minutes. Nothing here comes from the model, which is not built yet. The
-corners are the locked ones, whose extremes take the rsil skew that adds to their temperature (section 5).
+The tables below give the figures of the whole circuit from `.ci/run` on a clean clone of commit "osc and
+filter_release: gmin 1e-10 for the disabled macro at fast_hot; tune and osc on trap at 1 ps" (`signoff run`,
+every block as transistors, schematic netlists, no extracted layout). It ended SIGNOFF OPEN with 25 of 59
+items met and took 2,047 s and 146.8 CPU-minutes (bash `time`, user plus system) on 8 cores, with
+`make crossings` running beside it from its 17th to its 28th minute. Nothing here comes from the model,
+which is not built yet. The corners are the locked ones, whose extremes take the rsil skew that adds to
+their temperature (section 5).
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.802 |  |  | 9.6 to 10.4 at tt, met |
-| tank-current amplitude (mA) | 38.4 | no oscillation | 37.5 | at least 20, missed at slow_cold |
-| output swing (mVpp differential) | 565 | no oscillation | 600 | at least 300, missed at slow_cold |
-| enable to 90 % of final amplitude (ns) | 15.0 | no oscillation | 11.3 | at most 20, missed at slow_cold |
-| limiter-diode peak current, one side, last 10 ns (mA) | 21.8 | 0.6 | 23.6 | printed |
-| peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | refused | 0.93 | at most 1.5, not judged at slow_cold |
-| DC power (mW) | 129.7 |  |  | at most 140 at tt, met |
-| lowest frequency at the tune ends (GHz) | 9.05 | refused | 9.03 | at most 9.6 |
-| highest frequency at the tune ends (GHz) | 10.88 | refused | 10.86 | at least 10.4 |
-| least overlap of adjacent bands (MHz) | 276 | refused | 408 | at least 0 |
-| supply pushing, bands 00 and 11 (MHz/V) | 58.5 | refused | refused | at most 100 |
-| supply pushing after a 10 mV step, printed (MHz/V) | 626 |  |  | none |
+| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.848 |  |  | 9.6 to 10.4 at tt, met |
+| tank-current amplitude (mA) | 36.7 | no oscillation | 34.0 | at least 20, missed at slow_cold |
+| output swing (mVpp differential) | 547 | no oscillation | 551 | at least 300, missed at slow_cold |
+| enable to 90 % of final amplitude (ns) | 15.3 | no oscillation | 11.6 | at most 20, missed at slow_cold |
+| limiter-diode peak current, one side, last 10 ns (mA) | 21.0 | 0.6 | 20.8 | printed |
+| peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | refused | 0.92 | at most 1.5, not judged at slow_cold |
+| DC power (mW) | 129.5 |  |  | at most 140 at tt, met |
+| lowest frequency at the tune ends (GHz) | 8.96 | refused | 8.98 | at most 9.6 |
+| highest frequency at the tune ends (GHz) | 11.12 | refused | 11.08 | at least 10.4 |
+| least overlap of adjacent bands (MHz) | 99 | refused | 197 | at least 0 |
+| supply pushing, bands 00 and 11 (MHz/V) | 71.1 | refused | refused | at most 100 |
+| supply pushing after a 10 mV step, printed (MHz/V) | 406 |  |  | none |
 
 The macro does not oscillate at slow_cold (ss, res bcs, −40 °C). There the loads are 0.68 times their
-typical resistance, the core's Re Z at 10 GHz is −3.66 ohm against 3.46 ohm of tank loss, the amplitude
+typical resistance, the core's Re Z at 10 GHz is −3.66 ohm against about 3.5 ohm of tank loss, the amplitude
 that cancels the loss is 20.1 mA (core_vi), and the bias brings the tails to 40 % of their current at the
 end of the preset. Every whole-circuit bench at slow_cold is refused by its measurement code, at 1.26 V
 too. At fast_hot push loses both operating points at 1.14 V. Four levers against the rsil spread were
 measured and not built (doc/failures.md, section 13). All 10 fixed-seed mismatch samples at tt finish,
-with 36.8 to 41.0 mA and 546 to 603 mVpp, so both mismatch rows are met. Across the fall of PRE at
-fast_hot the tank amplitude moves by 0.21 % (filter_release). Interior coverage, the phase-noise row and
+with 35.3 to 39.3 mA and 528 to 588 mVpp, so both mismatch rows are met. Across the fall of PRE at
+fast_hot the tank amplitude moves by 0.18 % (filter_release). osc at fast_hot reads 34.0 mA, where the
+last CI run before the tuning-range change of doc/failures.md, section 15, read 37.5 mA; the cause was not
+traced. tune reads the frequencies with trapezoidal integration at 1 ps, 3.4 MHz under 0.5 ps at the
+headroom crossing's top end. Interior coverage, the phase-noise row and
 the model's agreement wait for the model, and the coverage and swing rows bind on the extracted layout,
 which is not drawn yet.
 
@@ -90,19 +88,19 @@ which is not drawn yet.
 
 The reenable bench starts the whole macro from its enabled operating point (bias and varactor nodes
 settled, tank at rest), lowers EN for 30 or 60 ns and judges the second EN edge on the start-up,
-tank-current and swing limits. The table below comes from `signoff sim` runs of the schematic netlists,
-and the clean-clone CI run named above printed the same figures.
+tank-current and swing limits. The table below comes from the same CI run.
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| EN low 30 ns: enable to 90 % of final amplitude (ns) | 18.25 | no oscillation | 12.75 | at most 20 |
-| EN low 30 ns: tank current (mA) / swing (mVpp) | 37.66 / 575 | no oscillation | 39.14 / 645 | at least 20 / 300 |
-| EN low 60 ns: enable to 90 % of final amplitude (ns) | 19.83 | no oscillation | 13.09 | at most 20 |
-| EN low 60 ns: tank current (mA) / swing (mVpp) | 37.81 / 578 | no oscillation | 39.21 / 646 | at least 20 / 300 |
+| EN low 30 ns: enable to 90 % of final amplitude (ns) | 18.33 | no oscillation | 12.80 | at most 20 |
+| EN low 30 ns: tank current (mA) / swing (mVpp) | 37.37 / 576 | no oscillation | 38.87 / 648 | at least 20 / 300 |
+| EN low 60 ns: enable to 90 % of final amplitude (ns) | 19.94 | no oscillation | 13.15 | at most 20 |
+| EN low 60 ns: tank current (mA) / swing (mVpp) | 37.52 / 579 | no oscillation | 38.94 / 649 | at least 20 / 300 |
 
 The start takes 3 to 5 ns longer than osc's at tt because the varactor's DC-blocked nodes are at their
-rest here (10.18 GHz), while osc, which raises EN on a macro that was off, leaves them 0.38 V low for
-about 47 µs (9.80 GHz). slow_cold does not oscillate here either (doc/failures.md, section 14).
+rest here (10.24 GHz), while osc, which raises EN on a macro that was off, leaves them 0.38 V low for
+about 47 µs (9.85 GHz). At tt the 60 ns case ends 0.06 ns inside its 20 ns limit. slow_cold does not
+oscillate here either (doc/failures.md, section 14).
 
 ### Phase-noise budget (estimate from .noise)
 
@@ -115,20 +113,21 @@ row is judged on the model, which is not built, so this table is the only phase-
 
 | term at 1 MHz (dBc/Hz) | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| core and tank, cos² weighted (core_noise) | −113.6 | no figure | no figure | at most −112.5 |
-| varactor lines (fm_noise) | −124.8 | refused | −121.4 | at most −120 |
-| X/Y common mode (fm_noise) | −123.4 | refused | −121.0 | at most −123 |
-| bank plates (fm_noise) | −125.0 | refused | −124.2 | at most −120 |
-| references: VTAIL, VB, tails (fm_noise) | −123.1 | refused | −121.8 | at most −123 |
-| frequency noise, sum of the four (fm_noise) | −118.0 | refused | −115.9 | printed |
-| core and frequency noise together | −112.2 |  |  | −110 (phase_noise, judged on the model) |
+| core and tank, cos² weighted (core_noise) | −113.5 | no figure | −112.6 | at most −112.5 |
+| varactor lines (fm_noise) | −124.8 | refused | −122.9 | at most −120 |
+| X/Y common mode (fm_noise) | −123.6 | refused | −121.5 | at most −123 |
+| bank plates (fm_noise) | −122.1 | refused | −121.0 | at most −120 |
+| references: VTAIL, VB, tails (fm_noise) | −124.3 | refused | −121.6 | at most −123 |
+| frequency noise, sum of the four (fm_noise) | −117.6 | refused | −115.7 | printed |
+| core and frequency noise together | −112.1 |  |  | −110 (phase_noise, judged on the model) |
 | (X+Y)/2 at rest (nV/√Hz) | 1.00 | refused | 1.32 | at most 0.8 |
 
-core_noise gives no figure at slow_cold and fast_hot because sweep points there lose their operating
-point, and fm_noise is refused at slow_cold because the kicked macro does not oscillate. At fast_hot the
-references' term is VB (0.97 nV/√Hz) times 1.15 GHz/V, and the common-mode term is (X+Y)/2 (1.32 nV/√Hz)
-times 0.95 GHz/V through the varactor's DC blocks; both rows stand in the pending list with their
-analysis (doc/failures.md, sections 6 and 10).
+core_noise gives no figure at slow_cold because sweep points there lose their operating point; at
+fast_hot it meets its row by 0.06 dB. fm_noise is refused at slow_cold because the kicked macro does not
+oscillate. At fast_hot the references' term is VB (0.97 nV/√Hz) times 1.20 GHz/V, and the common-mode term
+is (X+Y)/2 (1.32 nV/√Hz) times 0.90 GHz/V through the varactor's DC blocks; both rows stand in the pending
+list with their analysis (doc/failures.md, sections 6 and 10). The narrower bank switches of
+doc/failures.md, section 15, cost the plates about 3 dB.
 
 ## 4. Block benches
 
@@ -146,7 +145,7 @@ Each leaf has its own bench in `benches/`, whose figures are the project's own r
 | core_vi | tail current at the trough (% of DC) | 92.9 | 96.4 | 91.4 | at least 90, met |
 | core_vi | largest follower V_BC (V) | 0.507 | 0.265 | 0.661 | at most 0.4, missed at tt and fast_hot |
 | core_vi | least follower V_CE (V) | 0.345 | 0.643 | 0.118 | printed |
-| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.57 | no figure | no figure | at most −112.5 |
+| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.50 | no figure | −112.56 | at most −112.5 |
 | core_modes | ring ratio of the kicked core with its chokes and no tank | 3.2e-07 | 9.9e-07 | 7.4e-08 | at most 0.01, met |
 | bias_start | VTAIL settling after EN (ns) | 11.9 | 16.0 | 10.7 | at most 6, open |
 | bias_start | VB settling after EN (ns) | 19.7 | 21.9 | 19.5 | at most 6, open |
@@ -161,22 +160,22 @@ Each leaf has its own bench in `benches/`, whose figures are the project's own r
 | bias_start | VVAR supply slope (mV/V) | 294 | 267 | 345 | at most 20, open |
 | bias_start | tails' gate-leakage drop across the gate filter (mV) | 1.87 | 0.70 | 4.29 | printed |
 | bias_loop | VTAIL loop phase margin (degrees) | 52.9 | 55.5 | 51.6 | at least 45, met |
-| bank | bit 0 step (fF) | 34.8 | 40.5 | 29.2 | at least 28, met |
-| bank | bit 1 step (fF) | 70.4 | 82.0 | 59.0 | at least 56, met |
-| bank | series resistance at code 11 (ohm) | 0.206 | 0.205 | 0.234 | at most 0.3, met |
-| bank | largest oxide voltage at ±0.8 V (V) | 1.203 | 1.144 | 1.263 | at most 1.32, met |
-| bank | ON-plate voltage (mV) | 0.1 | 0.0 | 1.0 | printed |
-| var | capacitance change over VTUNE (fF) | 77.2 | 73.9 | 79.2 | at least 62, met |
-| var | largest oxide voltage (V) | 1.039 | 1.019 | 1.032 | at most 1.32, met |
-| var | bias noise at 1 MHz (nV/√Hz) | 0.82 | 0.71 | 0.96 | at most 1.6, met |
-| var | common node 50 ns after EN, from VTUNE (mV) | 2.78 | 2.36 | 4.55 | at most 5, met |
-| var | largest oxide voltage through the EN step (V) | 1.247 | 1.251 | 1.237 | at most 1.32, met |
-| var | branch loss referred to the tank current (ohm) | 0.235 | 0.234 | 0.236 | share 0.15, open (pending list) |
-| var | middle node's pull against the outer node's (%) | −0.7 | −2.0 | 1.7 | printed |
+| bank | bit 0 step (fF) | 46.1 | 53.4 | 39.0 | at least 28, met |
+| bank | bit 1 step (fF) | 93.6 | 108.3 | 79.0 | at least 56, met |
+| bank | series resistance at code 11 (ohm) | 0.254 | 0.253 | 0.289 | at most 0.3, met |
+| bank | largest oxide voltage at ±0.8 V (V) | 1.205 | 1.145 | 1.264 | at most 1.32, met |
+| bank | ON-plate voltage (mV) | 0.1 | 0.0 | 0.8 | printed |
+| var | capacitance change over VTUNE (fF) | 67.3 | 64.3 | 69.0 | at least 62, met |
+| var | largest oxide voltage (V) | 1.011 | 1.024 | 1.032 | at most 1.32, met |
+| var | bias noise at 1 MHz (nV/√Hz) | 0.85 | 0.73 | 0.99 | at most 1.6, met |
+| var | common node 50 ns after EN, from VTUNE (mV) | 2.45 | 2.07 | 3.99 | at most 5, met |
+| var | largest oxide voltage through the EN step (V) | 1.242 | 1.244 | 1.234 | at most 1.32, met |
+| var | branch loss referred to the tank current (ohm) | 0.221 | 0.220 | 0.221 | share 0.15, open (pending list) |
+| var | middle node's pull against the outer node's (%) | 2.4 | 0.7 | 5.9 | printed |
 
 The core_noise bench sweeps a DC port current over a full cycle of I0·sinθ in 32 steps (16 run, each
 standing for its symmetric twin), weights the port's .noise at 10 GHz by cos²θ, and takes I0 from the
-describing function at the tank loss it measures itself (3.47 ohm at tt with the bank, varactor and
+describing function at the tank loss it measures itself (3.50 ohm at tt with the bank, varactor and
 buffer). At tt, loads give 54 % of the weighted noise, followers 35 %, base feeds 8 %, tails 1 %.
 
 The bias presets VTAIL for a one-shot after EN from a cascoded master of tail fingers, and the replica
@@ -192,10 +191,11 @@ still miss their own rows (doc/failures.md, sections 4, 6, 7, 9 and 13):
 ### Crossings
 
 `make crossings` runs core_ac, core_vi, bias_start, bank, var and osc at four crossings of the
-specification's ranges, and tune at the start-up and headroom crossings, outside CI, from `crossings/srvco_crossings.toml` (which shares
-`benches/common.toml` with the sign-off and repeats the locked osc rows). The table below comes from its
-run on a clone of commit "core_saturation: core_vi's largest follower V_BC at most 0.4 V at every corner"
-(schematic, 20.2 min wall time, 34.4 CPU-minutes, SIGNOFF FAIL with 16 of 31 items met).
+specification's ranges, and tune at the start-up and headroom crossings, outside CI, from
+`crossings/srvco_crossings.toml` (which shares `benches/common.toml` with the sign-off and repeats the
+locked osc and coverage rows). The table below comes from its run on the working tree at commit "osc and
+filter_release: gmin 1e-10 for the disabled macro at fast_hot; tune and osc on trap at 1 ps" (schematic,
+11.3 min wall time, 35.6 CPU-minutes beside the CI run of section 3, SIGNOFF FAIL with 15 of 34 items met).
 
 | figure | start_cold | slow_cold_high | headroom_hot | fast_hot_low |
 |---|---|---|---|---|
@@ -206,27 +206,26 @@ run on a clone of commit "core_saturation: core_vi's largest follower V_BC at mo
 | core_vi I0 (mA) | 18.9 | 20.1 | 38.2 | 38.4 |
 | core_vi V_BC max / V_CE min (V) | 0.257 / 0.650 | 0.264 / 0.643 | 0.659 / 0.120 | 0.658 / 0.120 |
 | core_vi tail current at the trough (%) | 96.7 | 97.7 | 91.3 | 89.3 |
-| bias_start tails at the end of the preset (%) | 33.9 | 52.6 | 84.0 | 77.8 |
-| bias_start VTAIL / VB settling (ns) | 14.3 / 19.3 | 13.3 / 20.1 | 14.5 / 24.5 | 13.2 / 21.9 |
+| bias_start tails at the end of the preset (%) | 33.9 | 52.0 | 83.9 | 77.8 |
+| bias_start VTAIL / VB settling (ns) | 14.3 / 19.3 | 13.3 / 20.1 | 14.5 / 24.5 | 13.3 / 21.9 |
 | bias_start V_x (mV) | 16.9 | 17.4 | 35.6 | 34.6 |
 | bias_start gate-leakage drop (mV) | 0.70 | 0.63 | 4.29 | 5.23 |
-| bank, var | all rows met | all rows met | all rows met | all rows met |
-| osc tank current (mA) | no oscillation | no oscillation | 36.8 | 37.5 |
-| osc swing (mVpp) / t90 (ns) | | | 580 / 13.3 | 593 / 12.4 |
-| osc frequency (GHz) / power (mW) | | | 9.004 / 137.3 | 9.683 / 124.1 |
-| tune lowest to highest at the tune ends (GHz) | refused (0.63 mA) | | 8.276 to 10.433 | |
+| bank series resistance at code 11 (ohm) | 0.253 | 0.219 | 0.288 | 0.315 |
+| bank and var, other rows | met | met | met | met |
+| osc tank current (mA) | no oscillation | no oscillation | 32.4 | 33.9 |
+| osc swing (mVpp) / t90 (ns) | | | 525 / 13.7 | 544 / 12.6 |
+| osc frequency (GHz) / power (mW) | | | 8.965 / 136.9 | 9.679 / 123.8 |
+| tune lowest to highest at the tune ends (GHz) | refused (0.51 mA) | | 8.276 to 10.433 | |
+| tune least overlap (MHz) | refused | | 32.5 | |
 
-The other rows of the table were run before the tuning range was widened (doc/failures.md, section 15),
-which changed the bank, the varactor and the buffer's tap. The tune row comes from the netlists after that
-change, from copies of the tune deck split into one run a point with trapezoidal integration at 1 ps
-(schematic). The deck itself runs gear at 2 ps, which reads about 0.3 % low, because trap doubled the
-time of each tune point in CI (doc/failures.md, section 15). With it, `signoff sim` of tune in the
-crossings configuration reads 8.248 to 10.410 GHz at the headroom crossing, with 42 MHz of overlap. Both cold crossings fail to start for the
-slow_cold corner's reason. At the headroom crossing, where the cap wcs and 105 °C shifts of the frequency
-add, the bands now end 33 MHz above 10.4 GHz, with 33 MHz of overlap. At fast_hot_low the side current
-(42.20 mA against 42.5 to 47.5) and the tail current at the trough (89.3 % against 90) miss their rows,
-because the tails' V_DS is lowest at 105 °C and 1.14 V. Each crossing stands in `signoff/pending` with its
-figures.
+Both cold crossings fail to start for the slow_cold corner's reason. At the headroom crossing, where the
+cap wcs and 105 °C shifts of the frequency add, the bands end 33 MHz above 10.4 GHz with 33 MHz of
+overlap, before the extracted layout adds its wiring. At fast_hot_low the side current (42.20 mA against
+42.5 to 47.5) and the tail current at the trough (89.3 % against 90) miss their rows, because the tails'
+V_DS is lowest at 105 °C and 1.14 V. There the bank's code 11 also reads 0.315 ohm against its 0.3 ohm
+row: its switches see 1.14 V of gate drive, and the switch width that would meet the row at 1.14 V costs
+the headroom crossing its top end (doc/failures.md, section 15). Each crossing stands in `signoff/pending`
+with its figures.
 
 ## 5. Sign-off
 

@@ -852,3 +852,21 @@ fast_hot, and osc at tt moves by 0.4 MHz, 0.005 mA and 0.08 mVpp (9.84793 GHz, 3
 gear at 0.5 ps, scratch copy of the CI run's deck). osc at fast_hot then reads 33.95 mA, 551.2 mVpp and a
 t90 of 11.60 ns, where the last run before the change read 37.48 mA, 600 mVpp and 11.3 ns; the cause of the
 lower amplitude was not traced. filter_release at fast_hot reads a 0.178 % step.
+
+**The bank's loss at the low-supply hot crossing.** `make crossings` after these changes (working tree at
+commit "osc and filter_release: gmin 1e-10 for the disabled macro at fast_hot; tune and osc on trap at
+1 ps", schematic) read the bank's code 11 at 0.315 ohm at fast_hot_low (ff, 1.14 V, 105 °C) against its
+0.3 ohm row, which held there with the 2000 and 1000 µm switches. The switches' gates swing to VCC, so at
+1.14 V the code 11 resistance is 9 % above fast_hot's at 1.26 V (0.289 ohm). Scratch copies of the
+bank bench and of one tune point with wider switches, all else as built:
+
+| switches (µm) | bank code 11 at fast_hot_low (ohm) | band 00, VTUNE 0, headroom crossing (GHz) |
+|---|---|---|
+| 1600 and 800, as built | 0.315 | 10.433 |
+| 1720 and 860 | 0.294 | 10.344 |
+| 1800 and 900 | 0.281 | 10.290 |
+
+Each µm of switch adds off capacitance in series with its MIM units: the top end at the headroom
+crossing falls about 0.75 MHz for each µm added to the bit-1 switch with half as much on bit 0, and it
+has 33 MHz to spare, so no width meets both rows. The miss stands in
+signoff/pending under crossing_fast_hot_low, with the crossings' other misses there.
