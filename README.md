@@ -244,7 +244,7 @@ The Makefile is the index of what can be run.
 | `make` | netlists the leaves and runs the whole circuit at typical (osc bench) |
 | `make sim BENCH=core_vi CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | `signoff run signoff/srvco.toml`, every bench at every corner |
-| `make crossings` | `signoff run crossings/srvco_crossings.toml`, the block benches and osc at the four crossings (outside CI) |
+| `make crossings` | `signoff run crossings/srvco_crossings.toml`, the block benches and osc at the four crossings, tune at two (outside CI) |
 | `make test` | the project's test command (pytest) |
 | `make pending` | prints the open items |
 
