@@ -108,6 +108,13 @@ rnoise  noise_in 0 1meg noisy=0
 ikick1 0 xdut.xcore.b1 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 ikick2 xdut.xcore.b2 0 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 
+* Trapezoidal integration at 1 ps for the two kicked runs: at tt trap at 1
+* and 2 ps read the outer node's slope as 416.0 and 417.5 MHz/V and VB's as
+* 1043 and 1051 MHz/V, where gear at 2 ps read 452.7 and 1141, and the runs
+* take about a quarter less time (doc/failures.md, section 12). .noise is
+* not affected.
+.option method=trap
+
 .control
 set num_threads=1
 
@@ -196,7 +203,7 @@ end
 reset
 
 save @l.xdut.xind.l1[i] v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
-tran 2p $&stop 0 2p
+tran 1p $&stop 0 1p
 let itank = @l.xdut.xind.l1[i]
 wrdata fm_steps.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
 destroy all
@@ -208,7 +215,7 @@ foreach probe common outer middle middle_back plate1 plate0 cm vtail vb tail
 end
 reset
 save @l.xdut.xind.l1[i] v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
-tran 2p $&stop 0 2p
+tran 1p $&stop 0 1p
 let itank = @l.xdut.xind.l1[i]
 wrdata fm_rest.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
 .endc

@@ -51,7 +51,9 @@ The tables below give the figures of the whole circuit from `.ci/run` on a clean
 filter_release: gmin 1e-10 for the disabled macro at fast_hot; tune and osc on trap at 1 ps" (`signoff run`,
 every block as transistors, schematic netlists, no extracted layout). It ended SIGNOFF OPEN with 25 of 59
 items met and took 2,047 s and 146.8 CPU-minutes (bash `time`, user plus system) on 8 cores, with
-`make crossings` running beside it from its 17th to its 28th minute. Nothing here comes from the model,
+`make crossings` running beside it from its 17th to its 28th minute. A second clean-clone run, of commit
+"README: make crossings runs tune at two of its crossings", printed the same figures and took 2,041 s and
+161.9 CPU-minutes with nothing beside it. Nothing here comes from the model,
 which is not built yet. The corners are the locked ones, whose extremes take the rsil skew that adds to
 their temperature (section 5).
 
@@ -104,7 +106,9 @@ oscillate here either (doc/failures.md, section 14).
 
 ### Phase-noise budget (estimate from .noise)
 
-Each term below is an estimate from ngspice .noise on the schematic, at 1 MHz offset, from the same run.
+Each term below is an estimate from ngspice .noise on the schematic, at 1 MHz offset. core_noise's come
+from the same run; fm_noise's from copies of that run's deck with trapezoidal integration at 1 ps, as the
+bench now runs (doc/failures.md, section 12).
 core_noise takes the core port's noise at 10 GHz, weighted by cos²θ over a DC sweep of one cycle, through
 the tank. fm_noise takes each bias node's noise at 1 MHz in the whole macro at rest, times its df/dv,
 which is stepped in the oscillating macro and set against an unstepped run from the same kick (band 00,
@@ -114,18 +118,18 @@ row is judged on the model, which is not built, so this table is the only phase-
 | term at 1 MHz (dBc/Hz) | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
 | core and tank, cos² weighted (core_noise) | −113.5 | no figure | −112.6 | at most −112.5 |
-| varactor lines (fm_noise) | −124.8 | refused | −122.9 | at most −120 |
-| X/Y common mode (fm_noise) | −123.6 | refused | −121.5 | at most −123 |
-| bank plates (fm_noise) | −122.1 | refused | −121.0 | at most −120 |
-| references: VTAIL, VB, tails (fm_noise) | −124.3 | refused | −121.6 | at most −123 |
-| frequency noise, sum of the four (fm_noise) | −117.6 | refused | −115.7 | printed |
+| varactor lines (fm_noise) | −124.9 | refused | −123.7 | at most −120 |
+| X/Y common mode (fm_noise) | −123.9 | refused | −121.9 | at most −123 |
+| bank plates (fm_noise) | −122.2 | refused | −121.2 | at most −120 |
+| references: VTAIL, VB, tails (fm_noise) | −124.5 | refused | −122.3 | at most −123 |
+| frequency noise, sum of the four (fm_noise) | −117.7 | refused | −116.2 | printed |
 | core and frequency noise together | −112.1 |  |  | −110 (phase_noise, judged on the model) |
 | (X+Y)/2 at rest (nV/√Hz) | 1.00 | refused | 1.32 | at most 0.8 |
 
 core_noise gives no figure at slow_cold because sweep points there lose their operating point; at
 fast_hot it meets its row by 0.06 dB. fm_noise is refused at slow_cold because the kicked macro does not
-oscillate. At fast_hot the references' term is VB (0.97 nV/√Hz) times 1.20 GHz/V, and the common-mode term
-is (X+Y)/2 (1.32 nV/√Hz) times 0.90 GHz/V through the varactor's DC blocks; both rows stand in the pending
+oscillate. At fast_hot the references' term is VB (0.97 nV/√Hz) times 1.08 GHz/V, and the common-mode term
+is (X+Y)/2 (1.32 nV/√Hz) times 0.86 GHz/V through the varactor's DC blocks; both rows stand in the pending
 list with their analysis (doc/failures.md, sections 6 and 10). The narrower bank switches of
 doc/failures.md, section 15, cost the plates about 3 dB.
 

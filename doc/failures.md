@@ -615,6 +615,26 @@ at 1 ps and 136.3 s with trap at 1 ps, and at fast_hot 208.4, 112.1 and 111.1 s.
 15.326 ns with gear at 0.5 ps, where gear at 1 ps read 9.84242 GHz. osc runs 14 times in the sign-off, so
 trap at 1 ps saves about a third of its 47 bench-minutes. Taken.
 
+**fm_noise on trapezoidal integration at 1 ps.** The clean-clone CI run of commit "README: make crossings
+runs tune at two of its crossings" took 161.9 CPU-minutes, against 146.8 for the same benches and figures
+two commits earlier (osc, tune and push ran 20 to 35 % longer a run), so the machine's spread straddles
+the 150 CPU-minute bar. fm_noise is the largest bench (43 bench-minutes) and the critical path. Scratch
+copies of that run's fm_noise deck with `.option method=trap`, side by side (ngspice user time):
+
+| corner | gear at 2 ps (CI run) | trap at 2 ps | trap at 1 ps |
+|---|---|---|---|
+| tt: time (s) | 970 | 819 | 726 |
+| tt: outer / VB / VTAIL slope (MHz/V) | 452.7 / 1141 / −371 | 417.5 / 1051 / −575 | 416.0 / 1043 / −571 |
+| tt: lines / common mode / plates / references (dBc/Hz) | −124.85 / −123.65 / −122.07 / −124.31 | −125.30 / −123.80 / −122.17 / −124.39 | −124.88 / −123.85 / −122.16 / −124.47 |
+| fast_hot: time (s) | 1,357 | 980 | 1,066 |
+| fast_hot: outer / VB / VTAIL slope (MHz/V) | 435.5 / 1196 / −6.3 | 396.1 / 1081 / −210 | 396.4 / 1077 / −181 |
+| fast_hot: lines / common mode / plates / references (dBc/Hz) | −122.88 / −121.46 / −121.02 / −121.63 | −123.85 / −121.97 / −121.13 / −122.30 | −123.71 / −121.91 / −121.19 / −122.33 |
+
+Trap at 1 and 2 ps agree within 0.45 dB on every term (the middle node's small slope moves most), while
+gear at 2 ps reads the outer and VB slopes 8 to 11 % higher, as its damping of the kicked tank would; gear
+at a smaller step was not run. No row changes state: the lines and plates stay met, the common mode and
+the references at fast_hot stay missed. Taken: trap at 1 ps.
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
