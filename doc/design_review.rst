@@ -366,3 +366,9 @@ wait for the work that brings their guards.
      - high
      - narrower bank switches, 130 fF units, 124 µm varactors and a lighter buffer tap: 10.433 GHz there
      - crossings rows ``coverage_*`` (make crossings)
+   * - R41
+     - push's dynamic figure reads the step against the kicked run's own drift, with no unstepped run
+       beside it, and understates the supply step's effect
+     - medium
+     - withdrawn from the README's results; no row binds it
+     - none; push prints it only

@@ -70,7 +70,6 @@ their temperature (section 5).
 | highest frequency at the tune ends (GHz) | 11.12 | refused | 11.08 | at least 10.4 |
 | least overlap of adjacent bands (MHz) | 99 | refused | 197 | at least 0 |
 | supply pushing, bands 00 and 11 (MHz/V) | 71.1 | refused | refused | at most 100 |
-| supply pushing after a 10 mV step, printed (MHz/V) | 406 |  |  | none |
 
 The macro does not oscillate at slow_cold (ss, res bcs, −40 °C). There the loads are 0.68 times their
 typical resistance, the core's Re Z at 10 GHz is −3.66 ohm against about 3.5 ohm of tank loss, the amplitude
