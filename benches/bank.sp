@@ -26,7 +26,7 @@ vx00   xs00   0  dc {vrest} ac  0.5 sin({vrest} {swing}  {fosc} {start})
 vy00   ys00   0  dc {vrest} ac -0.5 sin({vrest} {-swing} {fosc} {start})
 rx00   xs00   x00  0.1
 ry00   ys00   y00  0.1
-xbank00 vcc00 0 x00 y00 b1_00 b0_00 vvar srvco_bank
+xbank00 vcc00 0 x00 y00 b1_00 b0_00 vvar 0 srvco_bank
 
 * ---- code 01 ---------------------------------------------------------
 vcc01  vcc01  0  {vdd}
@@ -38,7 +38,7 @@ vx01   xs01   0  dc {vrest} ac  0.5 sin({vrest} {swing}  {fosc} {start})
 vy01   ys01   0  dc {vrest} ac -0.5 sin({vrest} {-swing} {fosc} {start})
 rx01   xs01   x01  0.1
 ry01   ys01   y01  0.1
-xbank01 vcc01 0 x01 y01 b1_01 b0_01 vvar srvco_bank
+xbank01 vcc01 0 x01 y01 b1_01 b0_01 vvar 0 srvco_bank
 
 * ---- code 10 ---------------------------------------------------------
 vcc10  vcc10  0  {vdd}
@@ -50,7 +50,7 @@ vx10   xs10   0  dc {vrest} ac  0.5 sin({vrest} {swing}  {fosc} {start})
 vy10   ys10   0  dc {vrest} ac -0.5 sin({vrest} {-swing} {fosc} {start})
 rx10   xs10   x10  0.1
 ry10   ys10   y10  0.1
-xbank10 vcc10 0 x10 y10 b1_10 b0_10 vvar srvco_bank
+xbank10 vcc10 0 x10 y10 b1_10 b0_10 vvar 0 srvco_bank
 
 * ---- code 11 ---------------------------------------------------------
 vcc11  vcc11  0  {vdd}
@@ -62,7 +62,7 @@ vx11   xs11   0  dc {vrest} ac  0.5 sin({vrest} {swing}  {fosc} {start})
 vy11   ys11   0  dc {vrest} ac -0.5 sin({vrest} {-swing} {fosc} {start})
 rx11   xs11   x11  0.1
 ry11   ys11   y11  0.1
-xbank11 vcc11 0 x11 y11 b1_11 b0_11 vvar srvco_bank
+xbank11 vcc11 0 x11 y11 b1_11 b0_11 vvar 0 srvco_bank
 
 .save v(x00) v(y00) v(x01) v(y01) v(x10) v(y10) v(x11) v(y11)
 .save i(vx00) i(vx01) i(vx10) i(vx11) i(vcc00) i(vcc01) i(vcc10) i(vcc11)

@@ -23,7 +23,7 @@ vsinks buffer_drain  0  {vsink}
 iref   0    iref  100u
 rref   iref 0     1meg
 ren    en_src en  1k
-xbias  vcc 0 iref en vb vtail vvar srvco_bias
+xbias  vcc 0 iref en vb vtail vvar preset srvco_bias
 
 xtail1 core_drain   vtail 0 0 sg13_lv_nmos w=2000u l=0.13u ng=200
 xtail2 core_drain   vtail 0 0 sg13_lv_nmos w=2000u l=0.13u ng=200

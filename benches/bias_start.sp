@@ -14,7 +14,7 @@ ren    en_src  en 1k
 iref   0       iref 100u
 rref   iref    0  1meg
 
-xbias  vcc 0 iref en vb vtail vvar srvco_bias
+xbias  vcc 0 iref en vb vtail vvar preset srvco_bias
 
 * ---- core and buffer sinks -------------------------------------------
 * The core has its own supply, so its collector current is read apart
@@ -35,7 +35,7 @@ xwvvar vvar 0 cparasitic C=100f
 
 .tran 20p 150n
 .save v(vcc) v(en) v(vb) v(vtail) v(vvar) v(xbias.pre) i(vbias) i(vcore) i(vside1) i(vside2)
-+ v(xbias.preset) v(xbias.iref_quiet) v(xbias.vtail_loop)
++ v(preset) v(xbias.iref_quiet) v(xbias.vtail_loop)
 
 .control
 set num_threads=1
@@ -98,7 +98,7 @@ end
 * ---- tails at the end of the preset ---------------------------------
 * Each side is read in its choke, so the tail filter's charge current
 * is counted.
-let preset = v(xbias.preset)
+let preset = v(preset)
 let index = 1
 while preset[index] < half
   let index = index + 1

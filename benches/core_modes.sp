@@ -11,7 +11,7 @@ iref  0 iref 100u
 rref  iref 0 1meg
 ven   ensrc 0 {vdd}
 ren   ensrc en 1k
-xbias vccb 0 iref en vb vtail vvar srvco_bias
+xbias vccb 0 iref en vb vtail vvar preset srvco_bias
 
 * core with its chokes, port left open
 xcore vcc 0 vb vtail e1 e2 d1 d2 srvco_core

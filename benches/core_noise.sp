@@ -12,7 +12,7 @@ iref  0 iref 100u
 rref  iref 0 1meg
 ven   ensrc 0 {vdd}
 ren   ensrc en 1k
-xbias vccb 0 iref en vb vtail vvar srvco_bias
+xbias vccb 0 iref en vb vtail vvar preset srvco_bias
 
 * core with its chokes, driven at its port
 xcore vcc 0 vb vtail e1 e2 d1 d2 srvco_core
@@ -28,7 +28,7 @@ vxyb   vxyb 0 {vdd}
 ixyref 0 xyiref 100u
 rxyref xyiref 0 1meg
 rxyen  ensrc xyen 1k
-xxybias vxyb 0 xyiref xyen xyvb xyvtail xyvvar srvco_bias
+xxybias vxyb 0 xyiref xyen xyvb xyvtail xyvvar xypreset srvco_bias
 
 vb1    b1src 0 0
 rxyb1  b1src b1 1k
@@ -37,7 +37,9 @@ rxyb0  b0src b0 1k
 vtune  vtsrc 0 0.6
 rxytune vtsrc vtune 10k
 
-xxybank vcc 0 x y b1 b0 xyvvar srvco_bank
+* PRESET at VSS, its DC level: fed from the X/Y bias's output, one sweep
+* point's operating point at fast_hot failed (doc/failures.md, section 16)
+xxybank vcc 0 x y b1 b0 xyvvar 0 srvco_bank
 xxyvar  0 x y vtune srvco_var
 xxybuf  vcc 0 x y xyvtail outp outn srvco_buf
 xxyrl   outp outn 0 rsil w=1e-6 l=13e-6

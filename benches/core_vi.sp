@@ -12,7 +12,7 @@ iref  0 iref 100u
 rref  iref 0 1meg
 ven   ensrc 0 {vdd}
 ren   ensrc en 1k
-xbias vccb 0 iref en vb vtail vvar srvco_bias
+xbias vccb 0 iref en vb vtail vvar preset srvco_bias
 
 * core, driven by a sinusoidal port current at f0
 xcore vcc 0 vb vtail e1 e2 d1 d2 srvco_core

@@ -65,13 +65,14 @@ foreach band 0 1
       alter vtune dc = 0.6
     end
 
-    * settled: 15 ns after the kick, the last 5 ns read as in tune;
-    * from EN: 26 ns after the edge, judged from 20 ns after it
+    * settled: 12 ns after the kick, the last 5 ns read (0.07 to 0.15 %
+    * above the reading 15 ns after it); from EN: 24 ns after the edge,
+    * judged from 20 ns after it
     if $rest = 1
-      tran 1p 15n 0 1p
+      tran 1p 12n 0 1p
       set name = enable_0{$band}_settled.dat
     else
-      tran 1p 27.1n 0 1p
+      tran 1p 25.1n 0 1p
       set name = enable_0{$band}_start.dat
     end
     let itank = @l.xdut.xind.l1[i]

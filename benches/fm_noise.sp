@@ -14,7 +14,7 @@ fm_noise  frequency-noise paths at 1 MHz, band 00, steepest tune point
 .subckt srvco_fm VCC VSS IREF EN VTUNE B1 B0 OUTP OUTN
 
 * bias and core
-xbias VCC VSS IREF EN VB_probe VTAIL_probe VVAR_probe srvco_bias
+xbias VCC VSS IREF EN VB_probe VTAIL_probe VVAR_probe PRESET srvco_bias
 xcore VCC VSS VB VTAIL E1 E2 D1_probe D2_probe srvco_core
 
 * tail chokes: lumped like the tank inductor, off the core
@@ -23,7 +23,7 @@ xch2  D2 E2 srvco_choke
 
 * tank: lumped inductor off the core, bank and varactor across X-Y
 xind  E1 X E2 Y srvco_ind
-xbank VCC VSS X_probe Y_probe B1 B0 VVAR srvco_bank
+xbank VCC VSS X_probe Y_probe B1 B0 VVAR PRESET srvco_bank
 xvar  VSS X_probe Y_probe VTUNE srvco_var
 
 * output buffer
@@ -206,17 +206,29 @@ save @l.xdut.xind.l1[i] v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.mid
 tran 1p $&stop 0 1p
 let itank = @l.xdut.xind.l1[i]
 wrdata fm_steps.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
+
+* A stepped run whose tank current stays under 20 mA from 10 ns on is
+* refused by srvco.fm before it reads the unstepped run, which is then not
+* made.
+let late = abs(itank) * (time ge 10n)
+let dead = 0
+if vecmax(late) lt 20m
+  let dead = 1
+  echo "fm_noise: stepped run under 20 mA; unstepped run not made"
+end
 destroy all
 
 * the same run without steps: srvco.fm takes each step's frequency and node
 * change against these windows, so the settling both runs share drops out
-foreach probe common outer middle middle_back plate1 plate0 cm vtail vb tail
-  alterparam step_$probe = 0
+if dead = 0
+  foreach probe common outer middle middle_back plate1 plate0 cm vtail vb tail
+    alterparam step_$probe = 0
+  end
+  reset
+  save @l.xdut.xind.l1[i] v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
+  tran 1p $&stop 0 1p
+  let itank = @l.xdut.xind.l1[i]
+  wrdata fm_rest.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
 end
-reset
-save @l.xdut.xind.l1[i] v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
-tran 1p $&stop 0 1p
-let itank = @l.xdut.xind.l1[i]
-wrdata fm_rest.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
 .endc
 .end

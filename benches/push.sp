@@ -49,8 +49,15 @@ set num_threads=1
 
 * static pushing: bands 00 and 11 at 1.14 V and 1.26 V; reset rebuilds
 * the circuit, so the sources are set after it
+* A point whose tank current stays under 20 mA over its last 5 ns is refused
+* by srvco.bands, which reads the points in this order, so the runs after it
+* are not made.
+let dead = 0
 foreach code 00 11
   foreach supply 1.14 1.26
+    if dead = 1
+      continue
+    end
     let level = 0
     if $code = 11
       let level = $supply
@@ -65,15 +72,22 @@ foreach code 00 11
     let vout = v(outp) - v(outn)
     set name = push_{$code}_{$supply}.dat
     wrdata $name itank vout
+    let late = abs(itank) * (time ge 10n)
+    if vecmax(late) lt 20m
+      let dead = 1
+      echo "push: band $code at $supply V under 20 mA; later runs not made"
+    end
     destroy all
   end
 end
 
 * dynamic pushing: band 00, 10 mV supply step at 15 ns
-reset
-tran 2p 25n 0 2p
-let itank = @l.xdut.xind.l1[i]
-let vout = v(outp) - v(outn)
-wrdata push_step.dat itank vout
+if dead = 0
+  reset
+  tran 2p 25n 0 2p
+  let itank = @l.xdut.xind.l1[i]
+  let vout = v(outp) - v(outn)
+  wrdata push_step.dat itank vout
+end
 .endc
 .end

@@ -47,8 +47,16 @@ ikick2 xdut.xcore.b2 0 dc 0 pulse(0 15m 0 20p 20p 80p 1)
 .control
 set num_threads=1
 let high = @vsup[dc]
+
+* A point whose tank current stays under 20 mA over its last 5 ns is refused
+* by srvco.bands, which reads the points in this order, so the points after
+* it are not run.
+let dead = 0
 foreach code 00 01 10 11
   foreach tune 0 1.2
+    if dead = 1
+      continue
+    end
 
     * reset rebuilds the circuit, so the sources are set after it; the
     * run's own operating point is the rest about which the kick starts
@@ -73,6 +81,11 @@ foreach code 00 01 10 11
     let vout = v(outp) - v(outn)
     set name = tune_{$code}_{$tune}.dat
     wrdata $name itank vout
+    let late = abs(itank) * (time ge 10n)
+    if vecmax(late) lt 20m
+      let dead = 1
+      echo "tune: band $code at VTUNE $tune under 20 mA; later points not run"
+    end
     destroy all
   end
 end

@@ -372,3 +372,9 @@ wait for the work that brings their guards.
      - medium
      - withdrawn from the README's results; no row binds it
      - none; push prints it only
+   * - R42
+     - OFF plates start at VSS after EN (VVAR off), the OFF switches conduct, and the tank current
+       stops at 77 to 90 % of settled
+     - high
+     - PRESET-gated followers precharge the OFF plates near VVAR
+     - rows ``enable_reach_00``, ``enable_reach_01``

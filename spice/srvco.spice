@@ -4,7 +4,7 @@
 .subckt srvco VCC VSS IREF EN VTUNE B1 B0 OUTP OUTN
 
 * bias and core
-xbias VCC VSS IREF EN VB VTAIL VVAR srvco_bias
+xbias VCC VSS IREF EN VB VTAIL VVAR PRESET srvco_bias
 xcore VCC VSS VB VTAIL E1 E2 D1 D2 srvco_core
 
 * tail chokes: lumped like the tank inductor, off the core
@@ -13,7 +13,7 @@ xch2  D2 E2 srvco_choke
 
 * tank: lumped inductor off the core, bank and varactor across X-Y
 xind  E1 X E2 Y srvco_ind
-xbank VCC VSS X Y B1 B0 VVAR srvco_bank
+xbank VCC VSS X Y B1 B0 VVAR PRESET srvco_bank
 xvar  VSS X Y VTUNE srvco_var
 
 * output buffer

@@ -7,7 +7,7 @@ started from EN has come against the same macro settled.
 The settled run starts from the enabled operating point, where every
 megohm-fed node is at rest, and must hold at least 20 mA flat within 1 %
 over its last 5 ns. The start-up run is judged on its lowest half-cycle
-pair from 20 ns after the EN edge to its end.
+pair from 20 ns after the EN edge to its end, at least 4 ns later.
 """
 
 import argparse
@@ -23,6 +23,7 @@ CASES = ("00", "01")
 WINDOW_S = 5e-9
 ENABLE_S = 1e-9
 LIMIT_S = 20e-9
+JUDGED_S = 4e-9
 
 
 def settled_level(time, current, window=WINDOW_S):
@@ -49,7 +50,7 @@ def case(folder, code, enable=ENABLE_S, limit=LIMIT_S):
         figures[f"b{code}_final_ma"] = 1e3 * amplitude
 
         time, (current,) = read_wrdata(folder / f"enable_{code}_start.dat", 1)
-        if time[-1] < enable + limit + WINDOW_S:
+        if time[-1] < enable + limit + JUDGED_S:
             raise MeasureError("start-up run ends too early")
         figures[f"b{code}_start_ma"] = 1e3 * fundamental(time, current, time[-1] - WINDOW_S)
         figures[f"b{code}_reach_pct"] = 100 * reach(time, current, level, enable + limit)

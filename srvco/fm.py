@@ -251,9 +251,13 @@ def slopes(folder):
     share (amplitude after the kick, the slow nodes) drops out.
     """
     stop, steps = read_schedule(folder / "fm_schedule.txt")
-    stepped = read_run(folder, "fm_steps.dat", stop)
-    unstepped = read_run(folder, "fm_rest.dat", stop)
     spans = windows(stop, steps)
+    stepped = read_run(folder, "fm_steps.dat", stop)
+
+    # The deck skips the unstepped run when the stepped one is dead, so that
+    # case is refused here, before the unstepped run is read.
+    settled_window(stepped[0], stepped[1][0], spans[steps[0][0]][0])
+    unstepped = read_run(folder, "fm_rest.dat", stop)
 
     def change_in(run, name, window_pair):
         time, columns, crossings = run

@@ -20,10 +20,10 @@ def write_run(path, envelope, length):
 
 def write_case(folder, code, settled_ma, plateau_ma, tau=2e-9):
     write_run(folder / f"enable_{code}_settled.dat",
-              lambda t: settled_ma * 1e-3 + 0 * t, 15e-9)
+              lambda t: settled_ma * 1e-3 + 0 * t, 12e-9)
     write_run(folder / f"enable_{code}_start.dat",
               lambda t: plateau_ma * 1e-3 * (1 - np.exp(-np.maximum(t - 1e-9, 0) / tau)),
-              27.1e-9)
+              25.1e-9)
 
 
 def test_plateau_short_of_settled(tmp_path):
@@ -50,14 +50,14 @@ def test_ratio_in_both_orders(tmp_path, settled_ma, plateau_ma):
 
 def test_unsettled_reference_is_refused(tmp_path):
     write_case(tmp_path, "00", 36.0, 36.0)
-    write_run(tmp_path / "enable_00_settled.dat", lambda t: 0.036 * (1 - t / 100e-9), 15e-9)
+    write_run(tmp_path / "enable_00_settled.dat", lambda t: 0.036 * (1 - t / 100e-9), 12e-9)
     with pytest.raises(measure.MeasureError, match="band 00: .*not flat"):
         enable.case(tmp_path, "00")
 
 
 def test_short_start_run_is_refused(tmp_path):
     write_case(tmp_path, "00", 36.0, 36.0)
-    write_run(tmp_path / "enable_00_start.dat", lambda t: 0.036 + 0 * t, 20e-9)
+    write_run(tmp_path / "enable_00_start.dat", lambda t: 0.036 + 0 * t, 24e-9)
     with pytest.raises(measure.MeasureError, match="ends too early"):
         enable.case(tmp_path, "00")
 

@@ -266,6 +266,13 @@ def test_dead_oscillation_fails(tmp_path):
         fm.slopes(tmp_path)
 
 
+def test_dead_stepped_run_fails_without_unstepped_run(tmp_path):
+    write_steps(tmp_path, amplitude=0.015)
+    (tmp_path / "fm_rest.dat").unlink()
+    with pytest.raises(MeasureError, match=r"tank current 1[45]\.[0-9]+ mA in 10\.0-13\.0 ns"):
+        fm.slopes(tmp_path)
+
+
 def test_missed_pulse_fails(tmp_path):
     schedule = dict(SCHEDULE, outer=(17e-9, 0.6e-3, 0.5e-3, -0.45e9))
     write_steps(tmp_path, schedule=schedule)

@@ -15,10 +15,11 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=Y}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=B1}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=B0}
 C {ipin.sym} -400 -60 0 0 {name=p7 lab=VVAR}
+C {ipin.sym} -400 -20 0 0 {name=p8 lab=PRESET}
 T {bit 1 driver} -40 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Minv1p
 l=0.13u
-w=1u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -53,6 +54,7 @@ C {lab_pin.sym} 200 -60 0 0 {name=l10 sig_type=std_logic lab=b1_bar}
 C {lab_pin.sym} 240 -90 0 1 {name=l11 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 240 -60 0 1 {name=l12 sig_type=std_logic lab=VCC}
 T {switch gate settles in about 10 ns} -40 -140 0 0 0.2 0.2 {}
+T {8 um: also sources the off plates' precharge} 60 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=Mdrive1n
 l=0.13u
 w=2u
@@ -234,7 +236,7 @@ C {lab_pin.sym} 1800 120 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {bit 0 driver} -40 330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=Minv0p
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1134,3 +1136,58 @@ m=1
 }
 C {lab_pin.sym} 1800 910 0 1 {name=lfy0_16p sig_type=std_logic lab=feed_y0_15}
 C {lab_pin.sym} 1800 970 0 1 {name=lfy0_16m sig_type=std_logic lab=plate_y0}
+T {Off plate precharge} 2400 -170 0 0 0.3 0.3 {}
+T {The off plates rest at VSS while EN is low, since VVAR is off. During the preset each
+off plate follows its bit's inverted input, high for an off bit, to one threshold below it
+(0.5 to 0.8 V), near VVAR, so the off switches do not conduct on the first swings; the megohm
+feeds take it to VVAR afterwards. An on bit's inverted input is low, so its plates stay at VSS.} 2400 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -60 0 0 {name=Mcharge_x1
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2460 -90 0 1 {name=lMcharge_x1_0 sig_type=std_logic lab=b1_bar}
+C {lab_pin.sym} 2420 -60 0 0 {name=lMcharge_x1_1 sig_type=std_logic lab=PRESET}
+C {lab_pin.sym} 2460 -30 0 1 {name=lMcharge_x1_2 sig_type=std_logic lab=plate_x1}
+C {lab_pin.sym} 2460 -60 0 1 {name=lMcharge_x1_3 sig_type=std_logic lab=VSS}
+T {a 1.8 pF plate to 0.6 V within the preset; V_GS under -0.4 V on the settled swing} 2500 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 60 0 0 {name=Mcharge_y1
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2460 30 0 1 {name=lMcharge_y1_0 sig_type=std_logic lab=b1_bar}
+C {lab_pin.sym} 2420 60 0 0 {name=lMcharge_y1_1 sig_type=std_logic lab=PRESET}
+C {lab_pin.sym} 2460 90 0 1 {name=lMcharge_y1_2 sig_type=std_logic lab=plate_y1}
+C {lab_pin.sym} 2460 60 0 1 {name=lMcharge_y1_3 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 440 0 0 {name=Mcharge_x0
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2460 410 0 1 {name=lMcharge_x0_0 sig_type=std_logic lab=b0_bar}
+C {lab_pin.sym} 2420 440 0 0 {name=lMcharge_x0_1 sig_type=std_logic lab=PRESET}
+C {lab_pin.sym} 2460 470 0 1 {name=lMcharge_x0_2 sig_type=std_logic lab=plate_x0}
+C {lab_pin.sym} 2460 440 0 1 {name=lMcharge_x0_3 sig_type=std_logic lab=VSS}
+T {half of bit 1} 2500 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 560 0 0 {name=Mcharge_y0
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2460 530 0 1 {name=lMcharge_y0_0 sig_type=std_logic lab=b0_bar}
+C {lab_pin.sym} 2420 560 0 0 {name=lMcharge_y0_1 sig_type=std_logic lab=PRESET}
+C {lab_pin.sym} 2460 590 0 1 {name=lMcharge_y0_2 sig_type=std_logic lab=plate_y0}
+C {lab_pin.sym} 2460 560 0 1 {name=lMcharge_y0_3 sig_type=std_logic lab=VSS}

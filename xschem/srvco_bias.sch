@@ -14,6 +14,7 @@ C {ipin.sym} 400 -80 0 0 {name=p3 lab=EN}
 C {opin.sym} 520 -80 0 0 {name=p4 lab=VB}
 C {opin.sym} 640 -80 0 0 {name=p5 lab=VTAIL}
 C {opin.sym} 760 -80 0 0 {name=p6 lab=VVAR}
+C {opin.sym} 880 -80 0 0 {name=p7 lab=PRESET}
 T {Enable} 0 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 100 0 0 {name=MN_EN_N
 l=0.13u
@@ -454,7 +455,7 @@ C {lab_pin.sym} 2840 630 0 1 {name=l109 sig_type=std_logic lab=preset_n}
 C {lab_pin.sym} 2800 660 0 0 {name=l110 sig_type=std_logic lab=enable_on}
 C {lab_pin.sym} 2840 690 0 1 {name=l111 sig_type=std_logic lab=nand_mid}
 C {lab_pin.sym} 2840 660 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {preset = EN and not shot_rc} 2970 640 0 0 0.25 0.25 {}
+T {preset = EN and not shot_rc; PRESET also drives the bank's plate precharge} 2970 640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2820 800 0 0 {name=MN_NAND_B
 l=0.13u
 w=2u
@@ -499,7 +500,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2840 1190 0 1 {name=l125 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 2840 1190 0 1 {name=l125 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 2800 1220 0 0 {name=l126 sig_type=std_logic lab=preset_n}
 C {lab_pin.sym} 2840 1250 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2840 1220 0 1 {name=l128 sig_type=std_logic lab=VSS}
@@ -511,7 +512,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2840 1390 0 1 {name=l129 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 2840 1390 0 1 {name=l129 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 2800 1360 0 0 {name=l130 sig_type=std_logic lab=preset_n}
 C {lab_pin.sym} 2840 1330 0 1 {name=l131 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 2840 1360 0 1 {name=l132 sig_type=std_logic lab=VCC}
@@ -538,7 +539,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 3740 210 0 1 {name=l137 sig_type=std_logic lab=preset_diode}
-C {lab_pin.sym} 3700 240 0 0 {name=l138 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 3700 240 0 0 {name=l138 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 3740 270 0 1 {name=l139 sig_type=std_logic lab=preset_switch}
 C {lab_pin.sym} 3740 240 0 1 {name=l140 sig_type=std_logic lab=VSS}
 T {on during the preset only} 3870 220 0 0 0.25 0.25 {}
@@ -564,7 +565,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 3740 550 0 1 {name=l145 sig_type=std_logic lab=preset_diode}
-C {lab_pin.sym} 3700 520 0 0 {name=l146 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 3700 520 0 0 {name=l146 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 3740 490 0 1 {name=l147 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 3740 520 0 1 {name=l148 sig_type=std_logic lab=VCC}
 T {holds the feeds off by their gates, so no node floats outside the preset; wide, so the feed stops with the master} 3870 500 0 0 0.25 0.25 {}

@@ -15,7 +15,7 @@ of four bands, an sg13_lv MOS varactor tunes within the band, and an npn13G2 fol
                  |    \               D1,D2    |                             +--> srvco_var (VTUNE)
                  |     \                +--> srvco_choke (x2)                |        |
                  |      +--VTAIL---------------------------------------------|--------+
-                 +--VVAR--------------------------------------------> srvco_bank (B1, B0)
+                 +--VVAR, PRESET------------------------------------> srvco_bank (B1, B0)
 ```
 
 Each leaf cell is an xschem schematic under `xschem/`, netlisted into `build/netlist/` by the Makefile. The
@@ -25,8 +25,8 @@ chokes `spice/srvco_choke.spice` and estimated wire loads.
 | cell | content |
 |---|---|
 | srvco_core | two followers of 13 × npn13G2 (Nx = 10), 5.3 ohm rsil loads tapped 2.9 ohm below VCC, 8.4 pF cross-coupling, 3 limiter diodes a side, 2000 µm NMOS tails whose drains (D1, D2) carry a 10 pF MIM with 4.7 ohm of damping to VSS |
-| srvco_bias | IREF mirror with enable (IREF stays on its diode while EN is low); VTAIL from a replica-sensing loop on its own node, which reaches the tails' gates through 1.2 Mohm of rhigh with 48 pF there, the line shorted until PRE by a transmission gate that opens over about 0.5 µs; a one-shot preset at EN from a cascoded master of tail fingers drives the loop node and, through the short, the gates; the loop's 300 µA pull-up charges the filter after the preset; VB = VCC − V_x with R_X halved; VVAR (the plate reference) from a filtered IREF copy into rppd; resistor-timed PRE delay whose ramp is pulled to VSS while EN is low, so the gate short closes before the next EN edge |
-| srvco_bank | binary bank of 130 fF cap_cmim units (2 and 4 a side) with 800 and 1600 µm sg13_lv switches and inverter-pair drivers; each OFF plate fed from VVAR through at least 10 Mohm of rhigh in 16 pieces, each ON plate held at VSS by a minimum NMOS gated with its switch |
+| srvco_bias | IREF mirror with enable (IREF stays on its diode while EN is low); VTAIL from a replica-sensing loop on its own node, which reaches the tails' gates through 1.2 Mohm of rhigh with 48 pF there, the line shorted until PRE by a transmission gate that opens over about 0.5 µs; a one-shot preset at EN (PRESET, also taken to the bank) from a cascoded master of tail fingers drives the loop node and, through the short, the gates; the loop's 300 µA pull-up charges the filter after the preset; VB = VCC − V_x with R_X halved; VVAR (the plate reference) from a filtered IREF copy into rppd; resistor-timed PRE delay whose ramp is pulled to VSS while EN is low, so the gate short closes before the next EN edge |
+| srvco_bank | binary bank of 130 fF cap_cmim units (2 and 4 a side) with 800 and 1600 µm sg13_lv switches and inverter-pair drivers; each OFF plate fed from VVAR through at least 10 Mohm of rhigh in 16 pieces, and pulled near VVAR during the preset by a 4 µm (bit 1) or 2 µm (bit 0) NMOS follower, gated by PRESET, from the bit's inverted input; each ON plate held at VSS by a minimum NMOS gated with its switch |
 | srvco_var | per side a 10 pF cap_rfcmim block and two 124 µm sg13_lv PMOS varactors in series, the outer node on VSS and the middle at VTUNE/2 through long rhigh lines, a 47 fF cap_cmim from the tank node to the middle node that balances the stack at the tank swing, the common node on VTUNE through 0.5 Mohm with 88 pF; no precharge |
 | srvco_buf | per side 2 × npn13G2 followers fed through a capacitive tap (41 fF series, 61 fF shunt), 320 µm NMOS sinks on VTAIL |
 | srvco_ind | 2 × (0.25 nH + 1.5708 ohm), the specification's lumped inductor, outside the drawn core |
@@ -59,28 +59,26 @@ their temperature (section 5).
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.848 |  |  | 9.6 to 10.4 at tt, met |
-| tank-current amplitude (mA) | 36.7 | no oscillation | 34.0 | at least 20, missed at slow_cold |
-| output swing (mVpp differential) | 547 | no oscillation | 551 | at least 300, missed at slow_cold |
-| enable to 90 % of final amplitude (ns) | 15.3 | no oscillation | 11.6 | at most 20, missed at slow_cold |
-| limiter-diode peak current, one side, last 10 ns (mA) | 21.0 | 0.6 | 20.8 | printed |
-| peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | refused | 0.92 | at most 1.5, not judged at slow_cold |
-| DC power (mW) | 129.5 |  |  | at most 140 at tt, met |
+| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.960 |  |  | 9.6 to 10.4 at tt, met |
+| tank-current amplitude (mA) | 38.2 | no oscillation | 39.4 | at least 20, missed at slow_cold |
+| output swing (mVpp differential) | 574 | no oscillation | 642 | at least 300, missed at slow_cold |
+| enable to 90 % of final amplitude (ns) | 15.8 | no oscillation | 10.9 | at most 20, missed at slow_cold |
+| limiter-diode peak current, one side, last 10 ns (mA) | 21.8 | 0.6 | 24.9 | printed |
+| peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | refused | 0.94 | at most 1.5, not judged at slow_cold |
+| DC power (mW) | 129.7 |  |  | at most 140 at tt, met |
 | lowest frequency at the tune ends (GHz) | 8.96 | refused | 8.98 | at most 9.6 |
 | highest frequency at the tune ends (GHz) | 11.12 | refused | 11.08 | at least 10.4 |
-| least overlap of adjacent bands (MHz) | 99 | refused | 197 | at least 0 |
-| supply pushing, bands 00 and 11 (MHz/V) | 71.1 | refused | refused | at most 100 |
+| least overlap of adjacent bands (MHz) | 101 | refused | 198 | at least 0 |
+| supply pushing, bands 00 and 11 (MHz/V) | 67.0 | refused | 64.6 | at most 100 |
 
 The macro does not oscillate at slow_cold (ss, res bcs, −40 °C). There the loads are 0.68 times their
 typical resistance, the core's Re Z at 10 GHz is −3.66 ohm against about 3.5 ohm of tank loss, the amplitude
 that cancels the loss is 20.1 mA (core_vi), and the bias brings the tails to 40 % of their current at the
 end of the preset. Every whole-circuit bench at slow_cold is refused by its measurement code, at 1.26 V
-too. At fast_hot push loses both operating points at 1.14 V. Four levers against the rsil spread were
+too. Four levers against the rsil spread were
 measured and not built (doc/failures.md, section 13). All 10 fixed-seed mismatch samples at tt finish,
-with 35.3 to 39.3 mA and 528 to 588 mVpp, so both mismatch rows are met. Across the fall of PRE at
-fast_hot the tank amplitude moves by 0.18 % (filter_release). osc at fast_hot reads 34.0 mA, where the
-last CI run before the tuning-range change of doc/failures.md, section 15, read 37.5 mA; the cause was not
-traced. tune reads the frequencies with trapezoidal integration at 1 ps, 3.4 MHz under 0.5 ps at the
+with 36.3 to 41.4 mA and 542 to 617 mVpp, so both mismatch rows are met. Across the fall of PRE at
+fast_hot the tank amplitude moves by 0.28 % (filter_release). tune reads the frequencies with trapezoidal integration at 1 ps, 3.4 MHz under 0.5 ps at the
 headroom crossing's top end. Interior coverage, the phase-noise row and
 the model's agreement wait for the model, and the coverage and swing rows bind on the extracted layout,
 which is not drawn yet.
@@ -93,15 +91,38 @@ tank-current and swing limits. The table below comes from the same CI run.
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| EN low 30 ns: enable to 90 % of final amplitude (ns) | 18.33 | no oscillation | 12.80 | at most 20 |
-| EN low 30 ns: tank current (mA) / swing (mVpp) | 37.37 / 576 | no oscillation | 38.87 / 648 | at least 20 / 300 |
-| EN low 60 ns: enable to 90 % of final amplitude (ns) | 19.94 | no oscillation | 13.15 | at most 20 |
-| EN low 60 ns: tank current (mA) / swing (mVpp) | 37.52 / 579 | no oscillation | 38.94 / 649 | at least 20 / 300 |
+| EN low 30 ns: enable to 90 % of final amplitude (ns) | 15.94 | no oscillation | 11.98 | at most 20 |
+| EN low 30 ns: tank current (mA) / swing (mVpp) | 37.34 / 576 | no oscillation | 38.83 / 648 | at least 20 / 300 |
+| EN low 60 ns: enable to 90 % of final amplitude (ns) | 17.37 | no oscillation | 12.14 | at most 20 |
+| EN low 60 ns: tank current (mA) / swing (mVpp) | 37.50 / 579 | no oscillation | 38.91 / 649 | at least 20 / 300 |
 
-The start takes 3 to 5 ns longer than osc's at tt because the varactor's DC-blocked nodes are at their
-rest here (10.24 GHz), while osc, which raises EN on a macro that was off, leaves them 0.38 V low for
-about 47 µs (9.85 GHz). At tt the 60 ns case ends 0.06 ns inside its 20 ns limit. slow_cold does not
-oscillate here either (doc/failures.md, section 14).
+At tt the second edge reaches 90 % of the final tank current 15.9 and 17.4 ns after it, against 15.8 ns in
+osc, which raises EN on a macro that was off. Here the varactor's DC-blocked nodes are at their rest
+(10.25 GHz), while osc leaves them 0.38 V low for about 47 µs (9.96 GHz). slow_cold does not oscillate
+here either (doc/failures.md, section 14).
+
+### Start-up against the settled macro
+
+osc reads its final tank current from its own run. The enable bench instead sets the run from EN (seeded
+as in osc) against the same macro kicked from its enabled operating point, where the bank's plates and the
+varactor's nodes are at rest, and judges the lowest tank current from 20 to 24 ns after EN. It runs hot,
+where the bank's off switches leak most, at fast_hot and at tt with the temperature at 105 °C. The table
+below comes from `signoff sim` of the bench (schematic).
+
+| figure | tt at 105 °C | fast_hot | row |
+|---|---|---|---|
+| band 00, VTUNE 0: settled tank current (mA) | 32.39 | 35.88 |  |
+| band 00, VTUNE 0: lowest from 20 ns after EN (% of settled) | 71.5 | 105.5 | at least 90, missed at tt and 105 °C |
+| band 01, VTUNE 0.6 V: settled tank current (mA) | 35.46 | 37.83 |  |
+| band 01, VTUNE 0.6 V: lowest from 20 ns after EN (% of settled) | 101.2 | 103.7 | at least 90 |
+
+During the preset the bank's OFF plates are pulled near VVAR, so they are at their bias when the tank
+starts. The run from EN ends 2 to 6 % above the settled value, because the varactor's outer nodes still
+carry the EN step. Band 00 at tt and 105 °C reaches 90 % of its settled tank current about 20.4 ns after
+EN and misses its row. There the tails reach their current only as the VTAIL loop settles, about 13 ns
+after EN, and band 00 at VTUNE 0 has the least core gain, so its start waits for the bias rows that stand
+in the pending list (doc/failures.md, section 16). At the locked corners every band reaches 90 % within
+18.1 ns at tt and 13.3 ns at fast_hot in scratch copies of the deck (doc/failures.md, section 16).
 
 ### Phase-noise budget (estimate from .noise)
 
@@ -163,8 +184,8 @@ Each leaf has its own bench in `benches/`, whose figures are the project's own r
 | bias_start | VVAR supply slope (mV/V) | 294 | 267 | 345 | at most 20, open |
 | bias_start | tails' gate-leakage drop across the gate filter (mV) | 1.87 | 0.70 | 4.29 | printed |
 | bias_loop | VTAIL loop phase margin (degrees) | 52.9 | 55.5 | 51.6 | at least 45, met |
-| bank | bit 0 step (fF) | 46.1 | 53.4 | 39.0 | at least 28, met |
-| bank | bit 1 step (fF) | 93.6 | 108.3 | 79.0 | at least 56, met |
+| bank | bit 0 step (fF) | 46.0 | 53.3 | 38.9 | at least 28, met |
+| bank | bit 1 step (fF) | 93.3 | 108.1 | 78.8 | at least 56, met |
 | bank | series resistance at code 11 (ohm) | 0.254 | 0.253 | 0.289 | at most 0.3, met |
 | bank | largest oxide voltage at ±0.8 V (V) | 1.205 | 1.145 | 1.264 | at most 1.32, met |
 | bank | ON-plate voltage (mV) | 0.1 | 0.0 | 0.8 | printed |
@@ -251,6 +272,7 @@ The Makefile is the index of what can be run.
 | `make test` | the project's test command (pytest) |
 | `make pending` | prints the open items |
 
-The osc, tune and push benches call the measurement code (`srvco/measure.py`, `srvco/bands.py`) with
+The osc, tune, push, reenable and enable benches call the measurement code (`srvco/measure.py`,
+`srvco/bands.py`, `srvco/enable.py`) with
 `python3`, which needs numpy on the path. `.ci/run` makes a Python venv (numpy, scipy, pytest), runs
 `make test`, then `make signoff`, and prints the open items.

@@ -635,6 +635,15 @@ gear at 2 ps reads the outer and VB slopes 8 to 11 % higher, as its damping of t
 at a smaller step was not run. No row changes state: the lines and plates stay met, the common mode and
 the references at fast_hot stay missed. Taken: trap at 1 ps.
 
+**Dead runs at slow_cold.** The macro does not oscillate at slow_cold (section 13), so tune, push and
+fm_noise are refused there on their first kicked run, yet they went on to run every point. tune and push
+now stop after a point whose tank current stays under 20 mA from 10 ns on, and fm_noise then skips its
+unstepped run; srvco.bands reads the points in the decks' order, and srvco.fm checks the stepped run's
+first window before it reads the unstepped run, so each refusal reads as before (tune: band 00 at VTUNE 0
+at 2.04 mA; push: band 00 at 1.14 V at 1.24 mA; fm_noise: 2.35 mA in 12.0 to 15.0 ns). signoff sim at
+slow_cold took 67 s for tune and 33 s for push. The full decks were not timed at slow_cold; at tt, where
+every run is made, they took 411 and 420 s (make signoff).
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
@@ -890,3 +899,89 @@ Each µm of switch adds off capacitance in series with its MIM units: the top en
 crossing falls about 0.75 MHz for each µm added to the bit-1 switch with half as much on bit 0, and it
 has 33 MHz to spare, so no width meets both rows. The miss stands in
 signoff/pending under crossing_fast_hot_low, with the crossings' other misses there.
+
+## 16. Start-up against the settled tank current
+
+**The tank current stopped short of its settled value after EN.** osc takes its final tank current from
+its own run, 29 to 39 ns after EN, so a start that levels off early reads as settled. The enable bench
+sets the run from EN against the same macro kicked from its enabled operating point, where every
+megohm-fed node is at rest. On the netlists before the fix its first version, whose runs from EN went on
+to 26 ns after EN and whose settled runs went to 15 ns after the kick, read the lowest tank current from 20 to
+26 ns after EN at 76.7 % (band 00, VTUNE 0) and 88.9 % (band 01, VTUNE 0.6 V) of the settled value at
+fast_hot, and at 53.9 and 88.5 % at tt and 105 °C (signoff sim, trapezoidal at 1 ps, schematic). osc read
+34.0 mA at fast_hot, where reenable, which starts from the enabled operating point, read 38.87 mA.
+
+Cause: VVAR is off while EN is low, so the bank's OFF plates rest at VSS. At EN the emitters fall from
+about 0.81 to 0.40 V and take the plates to about −0.1 V through the MIM units, and the feeds of at least
+10 Mohm bring them to VVAR only over microseconds. Until then the swing takes the plates below VSS, and
+the OFF switches, whose gates are at VSS, conduct on the negative half-cycles and load the tank. It is
+worst hot, where the switches leak most, and in band 00, where every plate is OFF.
+
+Fix: the bias's one-shot preset is taken out of srvco_bias as PRESET and into srvco_bank. During the
+preset an NMOS on each plate (4 µm for bit 1, 2 µm for bit 0), gated by PRESET, follows the bit's inverted
+input, which is at VCC for an OFF bit, and pulls the plate to one threshold below it, about 0.58 V at tt
+and 105 °C against VVAR's 0.597 V. An ON bit's inverted input is at VSS, so its plates stay there. The
+input inverter's PMOS is 8 µm (4 µm on bit 0), up from 1 µm, to source the plates' charge. Outside the
+preset the followers' gates sit at VSS and their V_GS stays under −0.4 V on the settled swing. Two earlier
+cuts were dropped. A bit-select NMOS stacked above a PRESET NMOS left a floating node between them, and
+the enabled operating point at tt and 105 °C in band 00 failed through every stepping method. Followers
+from VCC, each gated by a NOR of the bit's switch gate and the inverted PRESET, worked, but their ten logic transistors and four nodes made the whole-macro runs slower.
+Side by side on a loaded machine, a kicked 15 ns run at fast_hot took 195 s against 108 s on the netlists
+before the fix, with the same number of iterations, and `make signoff` with them took 324 CPU-minutes with
+scratch runs beside it. On an idle machine the same run takes 63 s with the built followers and 100 s on
+the netlists before the fix, most of the difference in the matrix factorisation (9.7 against 35.5 s).
+
+With the fix (scratch copies of the enable deck on the built netlists, one run a deck, settled runs to
+15 ns after the kick and runs from EN to 26 ns after EN, trapezoidal at 1 ps, schematic; the enable
+bench itself where named):
+
+| corner | band, VTUNE | from 20 ns after EN (% of settled) | t90 against settled (ns) |
+|---|---|---|---|
+| fast_hot | 00, 0 V / 01, 0.6 V | 105.6 / 103.7 | 12.22 / 10.85 |
+| fast_hot | 10, 0.6 V / 11, 0.6 V | 103.4 / 103.1 | 11.01 / 10.29 |
+| fast_hot at 1.14 V | 00, 0 V / 01, 0.6 V | 105.7 / 103.8 | 13.33 / 11.62 |
+| tt at 105 °C | 00, 0 V / 01, 0.6 V | 48.0 / 101.3 | 20.93 / 15.84 |
+| tt at 105 °C (bench, make signoff) | 00, 0 V / 01, 0.6 V | 71.6 / 101.3 | 20.44 / not read |
+| tt | 00, 0 V / 01, 0.6 V | 105.5 / 103.5 | 18.11 / 15.73 |
+| tt | 10, 0.6 V / 11, 0.6 V | 103.1 / 102.9 | 14.83 / 14.16 |
+
+The run from EN ends 2 to 6 % above the settled value, because the varactor's outer nodes still carry
+the EN step (var_enable_kick in signoff/pending).
+
+**Band 00 at tt and 105 °C starts too late.** The plates are at 0.58 V from 5 ns after EN, but in the
+scratch run the tank current is still under 0.02 mA 13 ns after EN and crosses 90 % of its settled value
+20.93 ns after EN (20.44 ns in the bench, whose start run is the second run of its deck and so takes a
+later stretch of the same seeded noise). The tails carry 28.3 mA at the end of the preset (62 % of their
+45.3 mA) and 38.4 mA 13 ns after EN, as the VTAIL loop settles (bias_tail1_preset and bias_vtail_settle in
+signoff/pending), and band 00 at VTUNE 0, the highest frequency and the least core gain, starts to grow
+only then. The plates' precharge level is not the lever: an input inverter twice as wide read 72.3 %
+against 71.6 % in a copy of the bench, and the NOR-gated cut, whose plates reached 0.60 V, read 90.8 % in
+`make signoff` and 79.1 % in its scratch run, which is the spread of the seed. The figure also moves with
+the time step (79.1, 77.0 and 72.2 % at 1, 2 and 4 ps in that cut's scratch run, t90 20.31, 20.37 and
+20.42 ns), because the tank current rises about 1 mA every 0.1 ns there. The row stands in
+signoff/pending; a faster start needs the tails at their current sooner, which is the bias work listed
+there.
+
+**core_noise lost a sweep point at fast_hot.** With the built followers, `make signoff` gave no core_noise
+figure at fast_hot: the operating point of one sweep point went through dynamic gmin, true gmin and source
+stepping to a transient fallback that failed at the core bias's replica HBT, as in section 7. The
+NOR-gated cut had converged there. core_noise's X/Y bank now takes VSS on its PRESET input, the level the
+X/Y bias drives there in DC, in place of that bias's output; a copy of the run then reads −112.561 dBc/Hz,
+as before the fix, and so does a copy with the bias's output kept and gmin at 1e-10.
+
+**Side effects.** With the plates below VSS the OFF switches also made the OFF branch partly ON, which
+lowered the frequency and sped the early growth: osc's case at tt (band 01, VTUNE 0.6 V) now reaches 90 %
+of the settled value 15.73 ns after EN, against 15.36 ns before (scratch, trapezoidal at 1 ps), and osc
+reads 9.960 GHz against 9.848 GHz. The followers' source and overlap capacitance on the OFF plates move
+band 00 at VTUNE 0 at the headroom crossing from 10.4334 to 10.4283 GHz (the enable deck's settled run,
+scratch), which leaves 28 MHz to spare. The bank bench reads steps of 38.9 and 78.8 fF, 0.2886 ohm at code
+11 and 1.264 V of oxide at fast_hot (make signoff), within 0.2 fF, 0.0004 ohm and 0.001 V of the values
+before. At fast_hot push's operating points at 1.14 V now converge, and it reads 64.6 MHz/V there.
+
+**Time step and length of the enable bench.** At 4 ps the start from noise read 1.5 ns later than at 1 ps
+in band 01 at tt (t90 18.06 against 16.50 ns, the NOR-gated cut) and the settled runs took nearly as long,
+since their step is set by the truncation error of the full swing. The bench stays at 1 ps, like osc. Its
+settled runs stop 12 ns after the kick and its runs from EN 24 ns after EN: read over the last 5 ns, the
+settled level is 0.07 to 0.15 % above the reading 15 ns after the kick (the bench's runs at tt and 105 °C
+and at fast_hot, cut short), and the judged stretch keeps 40 cycles. The bench takes about 10 CPU-minutes
+in the sign-off (5.4 and 4.9 minutes at fast_hot and at tt and 105 °C, make signoff with the longer runs).
