@@ -185,6 +185,7 @@ let step_vb = 5e-3
 let at_tail = 71e-9
 let step_tail = 2e-3
 let stop = 85e-9
+let dead = 0
 
 echo "stop $&stop 0" > fm_schedule.txt
 foreach probe common outer middle middle_back plate1 plate0 cm vtail vb tail
@@ -211,7 +212,6 @@ wrdata fm_steps.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.m
 * refused by srvco.fm before it reads the unstepped run, which is then not
 * made.
 let late = abs(itank) * (time ge 10n)
-let dead = 0
 if vecmax(late) lt 20m
   let dead = 1
   echo "fm_noise: stepped run under 20 mA; unstepped run not made"

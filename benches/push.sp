@@ -11,8 +11,8 @@ push  supply pushing, lowest and highest bands
 * section 7); core_noise, which they break at fast_hot, runs without them
 .option rshunt=1e12
 
-* supply, set per point; a 10 mV step for the dynamic figure
-vsup  vsup 0 pwl(0 1.2 15n 1.2 15.1n 1.21)
+* supply, set per point
+vsup  vsup 0 pwl(0 1.2 20n 1.2)
 rsup  vsup vcc 10m
 
 * reference, enable held high, mid tune
@@ -50,8 +50,8 @@ set num_threads=1
 * static pushing: bands 00 and 11 at 1.14 V and 1.26 V; reset rebuilds
 * the circuit, so the sources are set after it
 * A point whose tank current stays under 20 mA over its last 5 ns is refused
-* by srvco.bands, which reads the points in this order, so the runs after it
-* are not made.
+* by srvco.bands, which reads the points in this order, so the points after
+* it are not run.
 let dead = 0
 foreach code 00 11
   foreach supply 1.14 1.26
@@ -75,19 +75,10 @@ foreach code 00 11
     let late = abs(itank) * (time ge 10n)
     if vecmax(late) lt 20m
       let dead = 1
-      echo "push: band $code at $supply V under 20 mA; later runs not made"
+      echo "push: band $code at $supply V under 20 mA; later points not run"
     end
     destroy all
   end
-end
-
-* dynamic pushing: band 00, 10 mV supply step at 15 ns
-if dead = 0
-  reset
-  tran 2p 25n 0 2p
-  let itank = @l.xdut.xind.l1[i]
-  let vout = v(outp) - v(outn)
-  wrdata push_step.dat itank vout
 end
 .endc
 .end

@@ -113,8 +113,7 @@ corner unless a corner is named; none comes from the model or an extracted layou
      - high
      - precharge of the common node at VVAR until PRE falls; the outer nodes rest at VSS through rppd and
        cannot be held by a switch, so their kick is not fixed
-     - rows ``bias_precharge_delay``, ``var_release_step``; push prints the dynamic pushing; the outer
-       node's recovery is listed
+     - rows ``bias_precharge_delay``, ``var_release_step``; the outer node's recovery is listed
    * - R17
      - followers near saturation at fast_hot
      - medium
@@ -370,8 +369,8 @@ wait for the work that brings their guards.
      - push's dynamic figure reads the step against the kicked run's own drift, with no unstepped run
        beside it, and understates the supply step's effect
      - medium
-     - withdrawn from the README's results; no row binds it
-     - none; push prints it only
+     - withdrawn from the README's results, and push no longer makes the step run
+     - none
    * - R42
      - OFF plates start at VSS after EN (VVAR off), the OFF switches conduct, and the tank current
        stops at 77 to 90 % of settled

@@ -15,8 +15,6 @@ from srvco.measure import MeasureError, frequency, print_figures, read_wrdata, s
 
 CODES = ("00", "01", "10", "11")
 WINDOW_S = 5e-9
-STEP_AT_S = 15e-9
-STEP_V = 0.01
 
 
 # The runs stop 15 ns after the kick, so the window is their last 5 ns
@@ -72,15 +70,6 @@ def push(folder, low_supply, high_supply):
             figures[f"i_tank_b{code}_{supply}_ma"] = 1e3 * amplitude
             table[code] = freq
     figures["pushing_mhz_per_v"] = pushing(low, high, high_supply - low_supply) / 1e6
-
-    # dynamic pushing: 10 mV step at 15 ns, 5 ns left for the core to follow,
-    # then 5 ns read
-    time, (current, _) = read_wrdata(folder / "push_step.dat", 2)
-    before = time <= STEP_AT_S
-    after = time >= STEP_AT_S + 5e-9
-    shift = (frequency(time[after], current[after], time[after][0])
-             - frequency(time[before], current[before], STEP_AT_S - 10e-9))
-    figures["dynamic_pushing_mhz_per_v"] = abs(shift) / STEP_V / 1e6
     return figures
 
 

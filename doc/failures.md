@@ -644,6 +644,11 @@ at 2.04 mA; push: band 00 at 1.14 V at 1.24 mA; fm_noise: 2.35 mA in 12.0 to 15.
 slow_cold took 67 s for tune and 33 s for push. The full decks were not timed at slow_cold; at tt, where
 every run is made, they took 411 and 420 s (make signoff).
 
+**push's step run.** push also ran band 00 through a 10 mV supply step for a dynamic pushing figure that
+no row reads. It set the step against the kicked run's own settling, with no unstepped run beside it, so
+the figure took in the run's drift, and the README no longer printed it. The run is dropped, which saves
+about a quarter of push's time at tt and fast_hot (25 of its 85 ns of whole-macro runs a corner).
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
