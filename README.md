@@ -47,15 +47,12 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The tables below give the figures of the whole circuit from `.ci/run` on a clean clone of commit "osc and
-filter_release: gmin 1e-10 for the disabled macro at fast_hot; tune and osc on trap at 1 ps" (`signoff run`,
-every block as transistors, schematic netlists, no extracted layout). It ended SIGNOFF OPEN with 25 of 59
-items met and took 2,047 s and 146.8 CPU-minutes (bash `time`, user plus system) on 8 cores, with
-`make crossings` running beside it from its 17th to its 28th minute. A second clean-clone run, of commit
-"README: make crossings runs tune at two of its crossings", printed the same figures and took 2,041 s and
-161.9 CPU-minutes with nothing beside it. Nothing here comes from the model,
-which is not built yet. The corners are the locked ones, whose extremes take the rsil skew that adds to
-their temperature (section 5).
+The tables below give the figures of the whole circuit from `.ci/run` on a clean clone of commit "push:
+drop the step run; fm_noise: keep the dead-run flag across its runs" (`signoff run`, every block as
+transistors, schematic netlists, no extracted layout). It ended SIGNOFF OPEN with 26 of 61 items met and
+took 1,311 s and 146.6 CPU-minutes (bash `time`, user plus system) on 8 cores with nothing beside it.
+Nothing here comes from the model, which is not built yet. The corners are the locked ones, whose extremes
+take the rsil skew that adds to their temperature (section 5).
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
@@ -72,16 +69,15 @@ their temperature (section 5).
 | supply pushing, bands 00 and 11 (MHz/V) | 67.0 | refused | 64.6 | at most 100 |
 
 The macro does not oscillate at slow_cold (ss, res bcs, −40 °C). There the loads are 0.68 times their
-typical resistance, the core's Re Z at 10 GHz is −3.66 ohm against about 3.5 ohm of tank loss, the amplitude
-that cancels the loss is 20.1 mA (core_vi), and the bias brings the tails to 40 % of their current at the
-end of the preset. Every whole-circuit bench at slow_cold is refused by its measurement code, at 1.26 V
-too. Four levers against the rsil spread were
-measured and not built (doc/failures.md, section 13). All 10 fixed-seed mismatch samples at tt finish,
-with 36.3 to 41.4 mA and 542 to 617 mVpp, so both mismatch rows are met. Across the fall of PRE at
-fast_hot the tank amplitude moves by 0.28 % (filter_release). tune reads the frequencies with trapezoidal integration at 1 ps, 3.4 MHz under 0.5 ps at the
-headroom crossing's top end. Interior coverage, the phase-noise row and
-the model's agreement wait for the model, and the coverage and swing rows bind on the extracted layout,
-which is not drawn yet.
+typical resistance, the core's Re Z at 10 GHz is −3.66 ohm against about 3.5 ohm of tank loss, the
+amplitude that cancels the loss is 20.1 mA (core_vi), and the bias brings the tails to 40 % of their
+current at the end of the preset. Every whole-circuit bench at slow_cold is refused by its measurement
+code, at 1.26 V too. Four levers against the rsil spread were measured and not built (doc/failures.md,
+section 13). All 10 fixed-seed mismatch samples at tt finish, with 36.3 to 41.4 mA and 542 to 617 mVpp, so
+both mismatch rows are met. Across the fall of PRE at fast_hot the tank amplitude moves by 0.28 %
+(filter_release). tune reads the frequencies with trapezoidal integration at 1 ps, 3.4 MHz under 0.5 ps at
+the headroom crossing's top end. Interior coverage, the phase-noise row and the model's agreement wait for
+the model, and the coverage and swing rows bind on the extracted layout, which is not drawn yet.
 
 ### Restart after a short EN-low
 
@@ -107,7 +103,7 @@ osc reads its final tank current from its own run. The enable bench instead sets
 as in osc) against the same macro kicked from its enabled operating point, where the bank's plates and the
 varactor's nodes are at rest, and judges the lowest tank current from 20 to 24 ns after EN. It runs hot,
 where the bank's off switches leak most, at fast_hot and at tt with the temperature at 105 °C. The table
-below comes from `signoff sim` of the bench (schematic).
+below comes from the same CI run.
 
 | figure | tt at 105 °C | fast_hot | row |
 |---|---|---|---|
@@ -126,9 +122,7 @@ in the pending list (doc/failures.md, section 16). At the locked corners every b
 
 ### Phase-noise budget (estimate from .noise)
 
-Each term below is an estimate from ngspice .noise on the schematic, at 1 MHz offset. core_noise's come
-from the same run; fm_noise's from copies of that run's deck with trapezoidal integration at 1 ps, as the
-bench now runs (doc/failures.md, section 12).
+Each term below is an estimate from ngspice .noise on the schematic, at 1 MHz offset, from the same run.
 core_noise takes the core port's noise at 10 GHz, weighted by cos²θ over a DC sweep of one cycle, through
 the tank. fm_noise takes each bias node's noise at 1 MHz in the whole macro at rest, times its df/dv,
 which is stepped in the oscillating macro and set against an unstepped run from the same kick (band 00,
@@ -217,9 +211,9 @@ still miss their own rows (doc/failures.md, sections 4, 6, 7, 9 and 13):
 `make crossings` runs core_ac, core_vi, bias_start, bank, var and osc at four crossings of the
 specification's ranges, and tune at the start-up and headroom crossings, outside CI, from
 `crossings/srvco_crossings.toml` (which shares `benches/common.toml` with the sign-off and repeats the
-locked osc and coverage rows). The table below comes from its run on the working tree at commit "osc and
-filter_release: gmin 1e-10 for the disabled macro at fast_hot; tune and osc on trap at 1 ps" (schematic,
-11.3 min wall time, 35.6 CPU-minutes beside the CI run of section 3, SIGNOFF FAIL with 15 of 34 items met).
+locked osc and coverage rows). The table below comes from its run on the working tree at commit "push:
+drop the step run; fm_noise: keep the dead-run flag across its runs" (schematic, 9.1 min wall time, 28.3
+CPU-minutes with nothing beside it, SIGNOFF FAIL with 15 of 34 items met).
 
 | figure | start_cold | slow_cold_high | headroom_hot | fast_hot_low |
 |---|---|---|---|---|
@@ -236,14 +230,14 @@ filter_release: gmin 1e-10 for the disabled macro at fast_hot; tune and osc on t
 | bias_start gate-leakage drop (mV) | 0.70 | 0.63 | 4.29 | 5.23 |
 | bank series resistance at code 11 (ohm) | 0.253 | 0.219 | 0.288 | 0.315 |
 | bank and var, other rows | met | met | met | met |
-| osc tank current (mA) | no oscillation | no oscillation | 32.4 | 33.9 |
-| osc swing (mVpp) / t90 (ns) | | | 525 / 13.7 | 544 / 12.6 |
-| osc frequency (GHz) / power (mW) | | | 8.965 / 136.9 | 9.679 / 123.8 |
-| tune lowest to highest at the tune ends (GHz) | refused (0.51 mA) | | 8.276 to 10.433 | |
-| tune least overlap (MHz) | refused | | 32.5 | |
+| osc tank current (mA) | no oscillation | no oscillation | 40.2 | 39.4 |
+| osc swing (mVpp) / t90 (ns) | | | 655 / 12.9 | 635 / 11.9 |
+| osc frequency (GHz) / power (mW) | | | 9.287 / 137.6 | 9.909 / 124.3 |
+| tune lowest to highest at the tune ends (GHz) | refused (0.51 mA) | | 8.276 to 10.428 | |
+| tune least overlap (MHz) | refused | | 33.7 | |
 
 Both cold crossings fail to start for the slow_cold corner's reason. At the headroom crossing, where the
-cap wcs and 105 °C shifts of the frequency add, the bands end 33 MHz above 10.4 GHz with 33 MHz of
+cap wcs and 105 °C shifts of the frequency add, the bands end 28 MHz above 10.4 GHz with 34 MHz of
 overlap, before the extracted layout adds its wiring. At fast_hot_low the side current (42.20 mA against
 42.5 to 47.5) and the tail current at the trough (89.3 % against 90) miss their rows, because the tails'
 V_DS is lowest at 105 °C and 1.14 V. There the bank's code 11 also reads 0.315 ohm against its 0.3 ohm
