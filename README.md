@@ -212,7 +212,7 @@ still miss their own rows (doc/failures.md, sections 4, 6, 7, 9 and 13):
 specification's ranges, and tune at the start-up and headroom crossings, outside CI, from
 `crossings/srvco_crossings.toml` (which shares `benches/common.toml` with the sign-off and repeats the
 locked osc and coverage rows). The table below comes from its run on the working tree at commit "push:
-drop the step run; fm_noise: keep the dead-run flag across its runs" (schematic, 9.1 min wall time, 28.3
+drop the step run; fm_noise: keep the dead-run flag across its runs" (schematic, 9.1 min wall time, 27.8
 CPU-minutes with nothing beside it, SIGNOFF FAIL with 15 of 34 items met).
 
 | figure | start_cold | slow_cold_high | headroom_hot | fast_hot_low |
