@@ -370,7 +370,7 @@ wait for the work that brings their guards.
        beside it, and understates the supply step's effect
      - medium
      - withdrawn from the README's results, and push no longer makes the step run
-     - none
+     - push's deck, which has no step run; no row reads the figure
    * - R42
      - OFF plates start at VSS after EN (VVAR off), the OFF switches conduct, and the tank current
        stops at 77 to 90 % of settled

@@ -1139,7 +1139,7 @@ C {lab_pin.sym} 1800 970 0 1 {name=lfy0_16m sig_type=std_logic lab=plate_y0}
 T {Off plate precharge} 2400 -170 0 0 0.3 0.3 {}
 T {The off plates rest at VSS while EN is low, since VVAR is off. During the preset each
 off plate follows its bit's inverted input, high for an off bit, to one threshold below it
-(0.5 to 0.8 V), near VVAR, so the off switches do not conduct on the first swings; the megohm
+(0.58 V at tt and 105 C), near VVAR, so the off switches do not conduct on the first swings; the megohm
 feeds take it to VVAR afterwards. An on bit's inverted input is low, so its plates stay at VSS.} 2400 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -60 0 0 {name=Mcharge_x1
 l=0.13u

@@ -118,7 +118,7 @@ carry the EN step. Band 00 at tt and 105 °C reaches 90 % of its settled tank cu
 EN and misses its row. There the tails reach their current only as the VTAIL loop settles, about 13 ns
 after EN, and band 00 at VTUNE 0 has the least core gain, so its start waits for the bias rows that stand
 in the pending list (doc/failures.md, section 16). At the locked corners every band reaches 90 % within
-18.1 ns at tt and 13.3 ns at fast_hot in scratch copies of the deck (doc/failures.md, section 16).
+18.1 ns at tt and 13.3 ns at fast_hot in scratch copies of the deck (schematic; doc/failures.md, section 16).
 
 ### Phase-noise budget (estimate from .noise)
 

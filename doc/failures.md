@@ -649,6 +649,14 @@ no row reads. It set the step against the kicked run's own settling, with no uns
 the figure took in the run's drift, and the README no longer printed it. The run is dropped, which saves
 about a quarter of push's time at tt and fast_hot (25 of its 85 ns of whole-macro runs a corner).
 
+**The dead-run flag in fm_noise went with its plot.** In the clean-clone CI run of commit "Bank: precharge
+the OFF plates during the preset", fm_noise at slow_cold was voided instead of refused, and the run took
+150.6 CPU-minutes (1,370 s), over the 150 bar. Cause: the deck made its dead-run flag after the stepped
+run, in that run's plot, and `destroy all` removed it, so the test before the unstepped run read a missing
+vector. Fix: the flag is made before the runs, as in tune and push, and push's step run is dropped
+(above). signoff sim at slow_cold then refuses with "tank current 2.35 mA in 12.0-15.0 ns" as before, and
+the clean-clone CI run of the fix took 146.6 CPU-minutes (1,311 s).
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
