@@ -50,9 +50,12 @@ The macro's pins are listed below.
 The tables below give the figures of the whole circuit from `.ci/run` on a clean clone of commit "push:
 drop the step run; fm_noise: keep the dead-run flag across its runs" (`signoff run`, every block as
 transistors, schematic netlists, no extracted layout). It ended SIGNOFF OPEN with 26 of 61 items met and
-took 1,311 s and 146.6 CPU-minutes (bash `time`, user plus system) on 8 cores with nothing beside it.
-Nothing here comes from the model, which is not built yet. The corners are the locked ones, whose extremes
-take the rsil skew that adds to their temperature (section 5).
+took 1,311 s and 146.6 CPU-minutes (bash `time`, user plus system) on 8 cores with nothing beside it. A
+second clean-clone run, of commit "Documents: bank precharge level, R41's guard, the fm_noise flag
+failure", which changes no deck or netlist, printed the same figures and took 1,705 s and 181.7
+CPU-minutes with nothing beside it, every bench about a fifth slower. Nothing here comes from the model,
+which is not built yet. The corners are the locked ones, whose extremes take the rsil skew that adds to
+their temperature (section 5).
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
