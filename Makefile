@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/srvco.toml
 CROSSINGS := crossings/srvco_crossings.toml
-CELLS   := srvco_core srvco_bias srvco_bank srvco_var srvco_buf
+CELLS   := srvco_core srvco_bias srvco_bank srvco_var srvco_buf srvco_kick
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCH   ?= osc
 CORNER  ?= tt

@@ -25,6 +25,8 @@ vside1 d1 choke1 0
 vside2 d2 choke2 0
 xch1   choke1 e1 srvco_choke
 xch2   choke2 e2 srvco_choke
+* the start kick on the preset, as in the macro
+xkick  vcc 0 preset choke1 choke2 srvco_kick
 vsinks buffer_drain  0  {vsink}
 xsink1 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32
 xsink2 buffer_drain vtail 0 0 sg13_lv_nmos w=320u  l=0.13u ng=32

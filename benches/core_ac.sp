@@ -17,6 +17,8 @@ xbias vccb 0 iref en vb vtail vvar preset srvco_bias
 xcore vcc 0 vb vtail e1 e2 d1 d2 srvco_core
 xch1  d1 e1 srvco_choke
 xch2  d2 e2 srvco_choke
+* the start kick's capacitors at rest: PRESET low, kick_p at VSS, kick_q at VCC
+xkick vcc 0 0 d1 d2 srvco_kick
 iport e2 e1 dc 0 ac 1
 
 .control

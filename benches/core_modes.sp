@@ -17,6 +17,8 @@ xbias vccb 0 iref en vb vtail vvar preset srvco_bias
 xcore vcc 0 vb vtail e1 e2 d1 d2 srvco_core
 xch1  d1 e1 srvco_choke
 xch2  d2 e2 srvco_choke
+* the start kick's capacitors at rest: PRESET low, kick_p at VSS, kick_q at VCC
+xkick vcc 0 0 d1 d2 srvco_kick
 
 * kick: 5 mA for 200 ps across the port
 ikick e2 e1 pwl(0 0 1n 0 1.05n 5m 1.25n 5m 1.3n 0)

@@ -18,6 +18,12 @@ xbias vccb 0 iref en vb vtail vvar preset srvco_bias
 xcore vcc 0 vb vtail e1 e2 d1 d2 srvco_core
 xch1  d1 e1 srvco_choke
 xch2  d2 e2 srvco_choke
+* the start kick at rest, as its two 0.3 pF capacitors to the rails its
+* drivers then hold (srvco_kick): with the drivers in, the operating point
+* fails at fast_hot through every homotopy. Their on-resistance noise,
+* estimated at under 1 % of the port noise, is left out.
+xck1 d1 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
+xck2 d2 vcc cap_cmim w=14.1e-6 l=14.1e-6 m=1
 iport e2 e1 dc 0 ac 1
 isine e2 e1 dc 0 sin(0 {i0} 10g)
 

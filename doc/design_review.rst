@@ -372,8 +372,8 @@ wait for the work that brings their guards.
      - withdrawn from the README's results, and push no longer makes the step run
      - push's deck, which has no step run; no row reads the figure
    * - R42
-     - OFF plates start at VSS after EN (VVAR off), the OFF switches conduct, and the tank current
-       stops at 77 to 90 % of settled
+     - after EN, OFF plates at VSS load the tank, and band 00 at tt and 105 °C grows late from
+       thermal noise
      - high
-     - PRESET-gated followers precharge the OFF plates near VVAR
+     - PRESET-gated followers precharge the plates; srvco_kick steps the tail drains apart
      - rows ``enable_reach_00``, ``enable_reach_01``

@@ -11,6 +11,9 @@ xcore VCC VSS VB VTAIL E1 E2 D1 D2 srvco_core
 xch1  D1 E1 srvco_choke
 xch2  D2 E2 srvco_choke
 
+* start kick: the preset's falling edge steps the tail drains apart
+xkick VCC VSS PRESET D1 D2 srvco_kick
+
 * tank: lumped inductor off the core, bank and varactor across X-Y
 xind  E1 X E2 Y srvco_ind
 xbank VCC VSS X Y B1 B0 VVAR PRESET srvco_bank

@@ -6,7 +6,7 @@ import pathlib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ["srvco_core", "srvco_bias", "srvco_bank", "srvco_var", "srvco_buf"]
+CELLS = ["srvco_core", "srvco_bias", "srvco_bank", "srvco_var", "srvco_buf", "srvco_kick"]
 NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS] + [
     ROOT / "spice" / "srvco.spice", ROOT / "spice" / "srvco_ind.spice",
     ROOT / "spice" / "srvco_choke.spice"]

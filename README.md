@@ -11,11 +11,13 @@ of four bands, an sg13_lv MOS varactor tunes within the band, and an npn13G2 fol
 
 ```
  IREF,EN --> srvco_bias --VB,VTAIL--> srvco_core --E1,E2--> srvco_ind --X,Y--+--> srvco_buf --> OUTP, OUTN
-                 |   \                  |      ^                             |        ^
-                 |    \               D1,D2    |                             +--> srvco_var (VTUNE)
-                 |     \                +--> srvco_choke (x2)                |        |
-                 |      +--VTAIL---------------------------------------------|--------+
-                 +--VVAR, PRESET------------------------------------> srvco_bank (B1, B0)
+              |  |  |                   |      ^                             |        ^
+              |  |  |                 D1,D2    |                             +--> srvco_var (VTUNE)
+              |  |  |                   +--> srvco_choke (x2)                |        |
+              |  |  |                   ^                                    |        |
+              |  |  +--PRESET--> srvco_kick                                  |        |
+              |  +--VTAIL----------------------------------------------------|--------+
+              +--VVAR, PRESET-------------------------------------------> srvco_bank (B1, B0)
 ```
 
 Each leaf cell is an xschem schematic under `xschem/`, netlisted into `build/netlist/` by the Makefile. The
@@ -28,6 +30,7 @@ chokes `spice/srvco_choke.spice` and estimated wire loads.
 | srvco_bias | IREF mirror with enable (IREF stays on its diode while EN is low); VTAIL from a replica-sensing loop on its own node, which reaches the tails' gates through 1.2 Mohm of rhigh with 48 pF there, the line shorted until PRE by a transmission gate that opens over about 0.5 µs; a one-shot preset at EN (PRESET, also taken to the bank) from a cascoded master of tail fingers drives the loop node and, through the short, the gates; the loop's 300 µA pull-up charges the filter after the preset; VB = VCC − V_x with R_X halved; VVAR (the plate reference) from a filtered IREF copy into rppd; resistor-timed PRE delay whose ramp is pulled to VSS while EN is low, so the gate short closes before the next EN edge |
 | srvco_bank | binary bank of 130 fF cap_cmim units (2 and 4 a side) with 800 and 1600 µm sg13_lv switches and inverter-pair drivers; each OFF plate fed from VVAR through at least 10 Mohm of rhigh in 16 pieces, and pulled near VVAR during the preset by a 4 µm (bit 1) or 2 µm (bit 0) NMOS follower, gated by PRESET, from the bit's inverted input; each ON plate held at VSS by a minimum NMOS gated with its switch |
 | srvco_var | per side a 10 pF cap_rfcmim block and two 124 µm sg13_lv PMOS varactors in series, the outer node on VSS and the middle at VTUNE/2 through long rhigh lines, a 47 fF cap_cmim from the tank node to the middle node that balances the stack at the tank swing, the common node on VTUNE through 0.5 Mohm with 88 pF; no precharge |
+| srvco_kick | start kick: PRESET buffered into two complementary drivers (10 µm NMOS, 20 µm PMOS), each with a 0.3 pF cap_cmim to one tail drain; as the preset ends D1 steps down and D2 up, seeding the tank when the core has gain; after it the drivers hold their capacitors on VSS and VCC |
 | srvco_buf | per side 2 × npn13G2 followers fed through a capacitive tap (41 fF series, 61 fF shunt), 320 µm NMOS sinks on VTAIL |
 | srvco_ind | 2 × (0.25 nH + 1.5708 ohm), the specification's lumped inductor, outside the drawn core |
 | srvco_choke | one a side from D1, D2 to E1, E2: 0.5 nH, 0.3 ohm DC, 314 ohm in parallel (Q = 10 at 10 GHz), an external part like the tank inductor |
@@ -106,22 +109,23 @@ osc reads its final tank current from its own run. The enable bench instead sets
 as in osc) against the same macro kicked from its enabled operating point, where the bank's plates and the
 varactor's nodes are at rest, and judges the lowest tank current from 20 to 24 ns after EN. It runs hot,
 where the bank's off switches leak most, at fast_hot and at tt with the temperature at 105 °C. The table
-below comes from the same CI run.
+below comes from `signoff sim` of the enable bench at both conditions on the netlists with srvco_kick
+(schematic).
 
 | figure | tt at 105 °C | fast_hot | row |
 |---|---|---|---|
-| band 00, VTUNE 0: settled tank current (mA) | 32.39 | 35.88 |  |
-| band 00, VTUNE 0: lowest from 20 ns after EN (% of settled) | 71.5 | 105.5 | at least 90, missed at tt and 105 °C |
-| band 01, VTUNE 0.6 V: settled tank current (mA) | 35.46 | 37.83 |  |
-| band 01, VTUNE 0.6 V: lowest from 20 ns after EN (% of settled) | 101.2 | 103.7 | at least 90 |
+| band 00, VTUNE 0: settled tank current (mA) | 32.42 | 35.91 |  |
+| band 00, VTUNE 0: lowest from 20 ns after EN (% of settled) | 103.2 | 105.5 | at least 90 |
+| band 01, VTUNE 0.6 V: settled tank current (mA) | 35.49 | 37.86 |  |
+| band 01, VTUNE 0.6 V: lowest from 20 ns after EN (% of settled) | 101.6 | 103.7 | at least 90 |
 
 During the preset the bank's OFF plates are pulled near VVAR, so they are at their bias when the tank
-starts. The run from EN ends 2 to 6 % above the settled value, because the varactor's outer nodes still
-carry the EN step. Band 00 at tt and 105 °C reaches 90 % of its settled tank current about 20.4 ns after
-EN and misses its row. There the tails reach their current only as the VTAIL loop settles, about 13 ns
-after EN, and band 00 at VTUNE 0 has the least core gain, so its start waits for the bias rows that stand
-in the pending list (doc/failures.md, section 16). At the locked corners every band reaches 90 % within
-18.1 ns at tt and 13.3 ns at fast_hot in scratch copies of the deck (schematic; doc/failures.md, section 16).
+starts. When the preset ends the tails are still short of their current (62 % at tt and 105 °C) and reach
+it as the VTAIL loop settles; srvco_kick steps the tail drains apart at that moment, so the tank grows
+from a seed about 100 times the thermal one. In a scratch copy of the deck band 00 at tt and 105 °C
+reaches 90 % of its settled tank current 15.4 ns after EN with the kick and 20.9 ns without it
+(doc/failures.md, section 17). The run from EN ends 2 to 6 % above the settled value, because the
+varactor's outer nodes still carry the EN step.
 
 ### Phase-noise budget (estimate from .noise)
 

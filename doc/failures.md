@@ -998,3 +998,47 @@ settled runs stop 12 ns after the kick and its runs from EN 24 ns after EN: read
 settled level is 0.07 to 0.15 % above the reading 15 ns after the kick (the bench's runs at tt and 105 °C
 and at fast_hot, cut short), and the judged stretch keeps 40 cycles. The bench takes about 10 CPU-minutes
 in the sign-off (5.4 and 4.9 minutes at fast_hot and at tt and 105 °C, make signoff with the longer runs).
+
+## 17. Start-up waits on the tails at tt and 105 °C
+
+**Band 00 at tt and 105 °C reached 90 % of its settled tank current too late.** With the plates
+precharged (section 16) the enable bench read 71.5 % at tt and 105 °C in band 00 at VTUNE 0 (`.ci/run` on
+a clean clone of commit "push: drop the step run; fm_noise: keep the dead-run flag across its runs"). In a
+scratch copy of the deck (one run a deck, trapezoidal at 1 ps, schematic) the tank's fundamental reads
+0.2 µA 9 ns after EN, grows about 2.9 times a nanosecond from 10 ns on, and crosses 90 % of the settled
+value 20.93 ns after EN. The tails are at 62 % of their current when the preset ends (VTAIL 0.50 V against
+0.54 V settled) and the loop's 300 µA pull-up brings VTAIL up over the next 15 ns, so the core has its full
+gain only late; the seed it grows from is the thermal seed.
+
+**Fix: a start kick.** srvco_kick buffers PRESET into two complementary drivers (kick_p follows PRESET,
+kick_q is its inverse), each with a 0.3 pF cap_cmim to one tail drain, D1 and D2. At the preset's falling
+edge D1 steps down and D2 up, so the tank gets a differential seed at the moment the core already has
+gain, about 100 times the thermal seed 7 ns after EN. After the preset the drivers hold kick_p at VSS and
+kick_q at VCC, so both capacitors see a driven node and the two sides stay alike. The drains sit behind
+the tails' 10 pF filters and the chokes, off the tank. Scratch copies of the enable deck at tt and 105 °C,
+band 00, VTUNE 0 (t90 against the settled level; the frequency over the last 5 ns of a settled run):
+
+| variant | t90 (ns) | settled frequency (GHz) |
+|---|---|---|
+| no kick | 20.93 | 10.8433 |
+| 10 fF from PRESET to X, 10 fF from Y to VSS | 17.71 | not run; 68 MHz under the run without a kick 21 to 24 ns after EN |
+| 30 fF from PRESET to X, 30 fF from Y to VSS | 16.85 | 10.6434 |
+| 100 fF from PRESET to the base B1, 100 fF from B2 to VSS | 19.11 | not run |
+| 300 fF from PRESET to the base B1, 300 fF from B2 to VSS | not reached 24 ns after EN (7 %) | not run |
+| 30 fF from PRESET to the emitter E1, 30 fF from E2 to VSS | 18.09 | not run |
+| 300 fF from PRESET to D1, 300 fF from D2 to VSS | 16.56 | not run |
+| drivers, 0.3 pF to D1 and D2 (built) | 15.44 | not run |
+| drivers, 0.6 pF to D1 and D2 | 15.72 | 10.8438 |
+
+A capacitor on the tank nodes seeds well but adds to the tank's capacitance: 30 fF a side moved band 00
+down by 200 MHz, against the 28 MHz the headroom crossing has to spare at the top. On the bases the
+tank grew more slowly (about twice a nanosecond with 300 fF, against 2.9); the cause was not examined.
+Through the drains the kick leaves the tank alone (0.5 MHz with 0.6 pF), and complementary drivers give
+twice the differential step of one capacitor from PRESET with its twin to VSS. 0.6 pF seeded no better than 0.3 pF, so 0.3 pF is built.
+
+**core_noise lost its operating point with the kick's drivers in.** The core benches load the drains with
+srvco_kick at rest (PRESET low). In core_noise at fast_hot the first operating point then went through
+dynamic gmin, true gmin and source stepping to a failed transient fallback, as in section 7. core_noise
+therefore takes the two 0.3 pF capacitors to the rails alone, the nodes the drivers hold after the
+preset; a copy of its fast_hot run read −112.592 dBc/Hz against −112.561 without the kick. core_ac,
+core_vi, core_modes and bias_start converge with the whole block.
