@@ -206,19 +206,24 @@ foreach probe common outer middle middle_back plate1 plate0 cm vtail vb tail
 end
 reset
 
+* The stepped run pauses at 15 ns, before the first step. A run whose tank
+* current stays under 20 mA from 10 ns on is refused by srvco.fm on its
+* first window (12 to 15 ns), so it ends there and the unstepped run is not
+* made; otherwise it resumes to the end.
 save @l.xdut.xind.l1[i] v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
+stop when time > 15n
 tran 1p $&stop 0 1p
-let itank = @l.xdut.xind.l1[i]
-wrdata fm_steps.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
-
-* A stepped run whose tank current stays under 20 mA from 10 ns on is
-* refused by srvco.fm before it reads the unstepped run, which is then not
-* made.
-let late = abs(itank) * (time ge 10n)
+let late = abs(@l.xdut.xind.l1[i]) * (time ge 10n)
 if vecmax(late) lt 20m
   let dead = 1
-  echo "fm_noise: stepped run under 20 mA; unstepped run not made"
+  echo "fm_noise: stepped run under 20 mA by 15 ns; run ended, unstepped run not made"
 end
+delete all
+if dead = 0
+  resume
+end
+let itank = @l.xdut.xind.l1[i]
+wrdata fm_steps.dat itank v(xdut.xvar.common) v(xdut.xvar.outer_x) v(xdut.xvar.middle_x) v(xdut.xbank.plate_x1) v(xdut.xbank.plate_x0)
 destroy all
 
 * the same run without steps: srvco.fm takes each step's frequency and node

@@ -233,14 +233,25 @@ def window_mean(time, signal, current, window):
     return cycle_mean(time[inside], signal[inside], current[inside], window[0])
 
 
-def read_run(folder, name, stop):
-    """Time, tank current, probe-node columns and rising crossings of one run."""
+def read_run(folder, name, stop=None):
+    """Time, tank current, probe-node columns and rising crossings of one run.
+
+    With `stop` the run must reach it; without, check_end is left to the caller.
+    """
     if not (folder / name).is_file():
         raise MeasureError(f"{name}: missing")
     time, columns = read_wrdata(folder / name, STEP_COLUMNS)
+    run = time, columns, rising_crossings(time, columns[0])
+    if stop is not None:
+        check_end(run, name, stop)
+    return run
+
+
+def check_end(run, name, stop):
+    """Refuses a run that ends before `stop`."""
+    time = run[0]
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{name}: run ends at {1e9 * time[-1]:.2f} ns, before {1e9 * stop:.2f} ns")
-    return time, columns, rising_crossings(time, columns[0])
 
 
 def slopes(folder):
@@ -252,11 +263,13 @@ def slopes(folder):
     """
     stop, steps = read_schedule(folder / "fm_schedule.txt")
     spans = windows(stop, steps)
-    stepped = read_run(folder, "fm_steps.dat", stop)
+    stepped = read_run(folder, "fm_steps.dat")
 
-    # The deck skips the unstepped run when the stepped one is dead, so that
-    # case is refused here, before the unstepped run is read.
+    # The deck ends a dead stepped run before its first step and skips the
+    # unstepped run, so that case is refused here on the first window, before
+    # the run's length is checked or the unstepped run is read.
     settled_window(stepped[0], stepped[1][0], spans[steps[0][0]][0])
+    check_end(stepped, "fm_steps.dat", stop)
     unstepped = read_run(folder, "fm_rest.dat", stop)
 
     def change_in(run, name, window_pair):

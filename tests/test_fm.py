@@ -273,6 +273,17 @@ def test_dead_stepped_run_fails_without_unstepped_run(tmp_path):
         fm.slopes(tmp_path)
 
 
+def test_dead_stepped_run_ended_before_its_first_step_fails_on_current(tmp_path):
+    write_steps(tmp_path, amplitude=0.015)
+    (tmp_path / "fm_rest.dat").unlink()
+    first_step = min(at for at, *_ in SCHEDULE.values())
+    lines = (tmp_path / "fm_steps.dat").read_text().splitlines()
+    kept = [line for line in lines if float(line.split()[0]) <= first_step + STEP]
+    (tmp_path / "fm_steps.dat").write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasureError, match=r"tank current 1[45]\.[0-9]+ mA in 10\.0-13\.0 ns"):
+        fm.slopes(tmp_path)
+
+
 def test_missed_pulse_fails(tmp_path):
     schedule = dict(SCHEDULE, outer=(17e-9, 0.6e-3, 0.5e-3, -0.45e9))
     write_steps(tmp_path, schedule=schedule)

@@ -657,6 +657,15 @@ vector. Fix: the flag is made before the runs, as in tune and push, and push's s
 (above). signoff sim at slow_cold then refuses with "tank current 2.35 mA in 12.0-15.0 ns" as before, and
 the clean-clone CI run of the fix took 146.6 CPU-minutes (1,311 s).
 
+**fm_noise's dead stepped run ran to its end.** At slow_cold the stepped run went on to 85 ns although
+srvco.fm refuses it on its first window (12 to 15 ns); fm_noise at slow_cold took 326 s in the clean-clone
+CI run of commit "Documents: bank precharge level, R41's guard, the fm_noise flag failure". The deck now
+pauses the stepped run at 15 ns (`stop when`), ends it there when the tank current has stayed under 20 mA
+from 10 ns on, and otherwise resumes it; srvco.fm checks the first window before the run's length. signoff
+sim at slow_cold then took 101 s (user time) and refused with "tank current 2.32 mA in 12.0-15.0 ns", and
+at fast_hot the resumed run printed every figure to the digits of the run without the pause (−123.724,
+−121.93, −121.234 and −122.358 dBc/Hz, 1.32244 nV/√Hz; 17.1 user-minutes).
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
@@ -1042,3 +1051,17 @@ dynamic gmin, true gmin and source stepping to a failed transient fallback, as i
 therefore takes the two 0.3 pF capacitors to the rails alone, the nodes the drivers hold after the
 preset; a copy of its fast_hot run read −112.592 dBc/Hz against −112.561 without the kick. core_ac,
 core_vi, core_modes and bias_start converge with the whole block.
+
+**The kick does not start slow_cold.** Scratch copies of the deck at slow_cold (1.14 V, band 01, VTUNE
+0.6 V, run to 59 ns after EN) with 0.3, 1 and 3 pF kick capacitors: the kick decays before the core has
+gain, and the tank then grows about 1.3 times a nanosecond from about 20 ns after EN, to 2.3, 3.4 and
+5.6 mA 57 ns after EN. The core's loss there is section 13's.
+
+**bias_start reads the tails as the kick fires.** bias_start loads the drains with srvco_kick, driven by
+the bias's PRESET as in the macro, and reads each tail's current in its choke where PRESET crosses half
+its swing on its fall, which is when the kick steps the drains. The two sides then read differently: 71.5
+and 71.8 % at tt (72.0 % for both before), and at the crossings 30.7 and 32.3 % at start_cold (33.9 %
+before) and 52.1 and 51.0 % at slow_cold_high (52.0 %) (make crossings, schematic). The rows stay missed
+(98 to 102 %) and the bench is unchanged. The crossings' other figures: osc 40.20 mA, 655.6 mVpp and t90
+12.50 ns at headroom_hot, 39.46 mA, 634.9 mVpp and 11.42 ns at fast_hot_low; tune at headroom_hot 8.277 to
+10.429 GHz with 33.6 MHz of overlap (10.428 GHz and 33.7 MHz before); 15 of 34 items met as before.
