@@ -233,6 +233,12 @@ foreach quarter 0 16
     noise v(e1, e2) iport lin 1 10g 10g 1
     let vn2[k] = onoise_spectrum^2
     let vn2[twin] = vn2[k]
+
+    * a point that lost its operating point voids the figure: stop there
+    if vn2[k] le 0
+      echo "core_noise: a point of the sweep gave no noise"
+      quit 1
+    end
     let part = vector(11) * 0
     source core_noise_groups.ngs
     let g = 0

@@ -43,7 +43,19 @@ iseed 0 outp pwl(0 0 6n 0 6.02n 100u 6.07n 100u 6.09n 0)
 
 .control
 set num_threads=1
+* The run pauses where PRE falls and goes on 10.5 ns past it, the last
+* window's end and a margin; a PRE that never falls leaves it at 82 ns.
+let fall = vdd / 2
+stop when v(xdut.xbias.pre) < $&fall
 tran 1p 82n 0 4p
+let last = length(time) - 1
+let until = time[last] + 10.5n
+delete all
+if until < 82n
+  stop when time > $&until
+  resume
+  delete all
+end
 let itank = @l.xdut.xind.l1[i]
 let pre   = v(xdut.xbias.pre)
 let last  = length(time) - 1

@@ -44,11 +44,15 @@ iseed 0 outp dc 0 trrandom(2 20p 0 2.04u 0)
 
 * Trapezoidal integration at a 1 ps step limit reads tt's figures within
 * 0.4 MHz, 0.01 mA and 0.1 mVpp of gear at 0.5 ps, in about two thirds of
-* the time; gear at 1 ps reads 5.5 MHz low. gmin 1e-10: with the default
-* 1e-12 the disabled macro's operating point at fast_hot fails through
-* every homotopy at the bias's replica HBT; 1e-10 moves tt's figures by
-* under 0.5 MHz and 0.01 mA (doc/failures.md, sections 12 and 15).
-.option method=trap gmin=1e-10
+* the time; gear at 1 ps reads 5.5 MHz low. gmin: with the default 1e-12
+* the disabled macro's operating point at fast_hot fails through every
+* homotopy at the bias's replica HBT, and 1e-10 moved tt's figures by under
+* 0.5 MHz and 0.01 mA (doc/failures.md, sections 12 and 15). With
+* srvco_kick in the netlist KLU at 1e-10 lost its time step at fast_hot
+* 23.6 ns into the run; at 1e-9 fast_hot reads within 0.02 MHz and 0.001 %
+* of the Sparse solver, and tt 2.9 MHz under 1e-10 (doc/failures.md,
+* section 17).
+.option method=trap gmin=1e-9
 
 .save i(vsup) v(vsup) v(outp) v(outn) v(xdut.e1) v(xdut.e2) v(xdut.xcore.c1) v(xdut.xcore.c2)
 + v(xdut.xcore.t1) v(xdut.xcore.t2) v(vcc) @l.xdut.xind.l1[i]

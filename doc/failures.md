@@ -666,6 +666,15 @@ sim at slow_cold then took 101 s (user time) and refused with "tank current 2.32
 at fast_hot the resumed run printed every figure to the digits of the run without the pause (−123.724,
 −121.93, −121.234 and −122.358 dBc/Hz, 1.32244 nV/√Hz; 17.1 user-minutes).
 
+**filter_release ran 28 ns past its last window, and core_noise on past a lost point.** filter_release
+now pauses where PRE falls and ends 10.5 ns later, the end of its last window and a margin (a PRE that
+never falls leaves the run at 82 ns). signoff sim printed the figures of the full run: 54.492 ns, 39.162
+mA and 0.32691 % at fast_hot (4.4 user-minutes on a loaded machine), and the same refusal at slow_cold
+(tank current 5.42e-07 A before PRE falls). core_noise now quits at the first sweep point that gives no
+noise, where it went on through the rest and quit at the end; at slow_cold it refuses as before ("a point
+of the sweep gave no noise") in 207 s on a loaded machine, against 270 s in the CI run of commit
+"fm_noise: end a dead stepped run at 15 ns".
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
@@ -1043,7 +1052,9 @@ A capacitor on the tank nodes seeds well but adds to the tank's capacitance: 30 
 down by 200 MHz, against the 28 MHz the headroom crossing has to spare at the top. On the bases the
 tank grew more slowly (about twice a nanosecond with 300 fF, against 2.9); the cause was not examined.
 Through the drains the kick leaves the tank alone (0.5 MHz with 0.6 pF), and complementary drivers give
-twice the differential step of one capacitor from PRESET with its twin to VSS. 0.6 pF seeded no better than 0.3 pF, so 0.3 pF is built.
+twice the differential step of one capacitor from PRESET with its twin to VSS. 0.6 pF seeded no better than 0.3 pF, so 0.3 pF is built. With it, scratch copies of the enable deck
+on the built netlists (one run a deck) put bands 10 and 11 at VTUNE 0.6 V at 90 % of settled 13.59 and
+13.53 ns after EN at tt and 105 °C, and 8.28 and 8.11 ns at fast_hot.
 
 **core_noise lost its operating point with the kick's drivers in.** The core benches load the drains with
 srvco_kick at rest (PRESET low). In core_noise at fast_hot the first operating point then went through
@@ -1065,3 +1076,34 @@ before) and 52.1 and 51.0 % at slow_cold_high (52.0 %) (make crossings, schemati
 (98 to 102 %) and the bench is unchanged. The crossings' other figures: osc 40.20 mA, 655.6 mVpp and t90
 12.50 ns at headroom_hot, 39.46 mA, 634.9 mVpp and 11.42 ns at fast_hot_low; tune at headroom_hot 8.277 to
 10.429 GHz with 33.6 MHz of overlap (10.428 GHz and 33.7 MHz before); 15 of 34 items met as before.
+
+**osc lost its time step at fast_hot.** In the clean-clone CI run of commit "fm_noise: end a dead stepped
+run at 15 ns" (the first with srvco_kick) both osc runs at fast_hot stopped 23.62 ns into the run with
+"timestep too small" at the bias's replica HBT, so osc gave no figure there; the rows it feeds stood open
+only because their pending rows name slow_cold. The replica's nodes were steady at that moment, and the
+same deck without srvco_kick ran to its end. osc runs KLU for speed (section 12). Scratch copies of that
+deck at fast_hot (schematic; each group side by side):
+
+| copy | ends | f (GHz) | tank current (mA) | swing (mVpp) | t90 (ns) | power (mW) | user time (s) |
+|---|---|---|---|---|---|---|---|
+| KLU, trapezoidal, gmin 1e-10 (CI deck) | 23.62 ns |  |  |  |  |  |  |
+| the same without the kick | 40 ns | not read |  |  |  |  |  |
+| Sparse, trapezoidal | 40 ns | 9.92478 | 39.400 | 642.9 | 8.904 | 137.64 | 175 |
+| KLU, xmu 0.495 | 40 ns | 9.92277 | 39.289 | 641.2 | 8.927 | 137.63 | 150 |
+| KLU, xmu 0.499 | 40 ns | 9.92413 | 39.427 | 643.5 | 8.937 | 137.97 | 117 |
+| KLU, xmu 0.499, in `signoff sim` | 30.12 ns |  |  |  |  |  |  |
+| Sparse, trapezoidal | 40 ns | 9.92478 | 39.400 | 642.9 | 8.904 | 137.64 | 162 |
+| KLU, trapezoidal, gmin 1e-9 (built) | 40 ns | 9.92476 | 39.400 | 642.9 | 8.904 | 137.64 | 141 |
+| KLU, xmu 0.49 | 40 ns | 9.92075 | 39.178 | 639.4 | 8.943 | 137.62 | 140 |
+| KLU, trapezoidal, 150 ohm of rppd in series with each kick capacitor | 40 ns | 9.92409 | 39.378 | 642.6 | 8.931 | 137.64 | 140 |
+
+The first group's copies saved more vectors than the bench and ran outside signoff; the xmu 0.499 deck
+that passed there failed in `signoff sim` at 30.12 ns, at a core HBT, so a blend of backward Euler only
+moved the collapse. The second group are copies of that `signoff sim` run, run outside signoff. gmin at 1e-9 (1 nS across each
+junction, where 1e-10 was set for the operating point) gives KLU a better-conditioned matrix and reads
+fast_hot as Sparse does to 0.02 MHz, so osc takes it; Sparse took 15 % longer side by side. Where the shift at tt
+below comes from was not examined. `signoff sim` of osc with it ran every case to its end: tt read 9.9572 GHz,
+38.218 mA, 573.8 mVpp, 12.60 ns and 129.71 mW, against 9.9601 GHz, 38.213 mA, 573.9 mVpp, 12.61 ns and
+129.71 mW at 1e-10 in the CI run (−2.9 MHz), fast_hot as in the table, the ten mismatch samples 36.44 to
+41.51 mA and 547 to 627 mVpp. KLU is kept in filter_release (gmin 1e-10), whose CI run with the kick ran to
+its end.
