@@ -50,37 +50,38 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The tables below give the figures of the whole circuit from `.ci/run` on a clean clone of commit "push:
-drop the step run; fm_noise: keep the dead-run flag across its runs" (`signoff run`, every block as
-transistors, schematic netlists, no extracted layout). It ended SIGNOFF OPEN with 26 of 61 items met and
-took 1,311 s and 146.6 CPU-minutes (bash `time`, user plus system) on 8 cores with nothing beside it. A
-second clean-clone run, of commit "Documents: bank precharge level, R41's guard, the fm_noise flag
-failure", which changes no deck or netlist, printed the same figures and took 1,705 s and 181.7
-CPU-minutes with nothing beside it, every bench about a fifth slower. Nothing here comes from the model,
+The tables below give the figures of the whole circuit from `.ci/run` on a clean clone of commit "osc:
+gmin 1e-9 after the kick netlist lost its time step; shorter dead runs" (`signoff run`, every block as
+transistors, schematic netlists, no extracted layout). It ended SIGNOFF OPEN with 27 of 61 items met and
+took 1,485 s and 152.4 CPU-minutes (bash `time`, user plus system) on 8 cores with nothing beside it. The
+clean-clone run of commit "fm_noise: end a dead stepped run at 15 ns", two commits earlier, took 1,926 s
+and 195.1 CPU-minutes with nothing beside it; osc at tt took 238 s there against 158 s in the run of
+commit "Documents: bank precharge level, R41's guard, the fm_noise flag failure", while a scratch copy of
+that osc case with and without srvco_kick, side by side, took 247 and 232 s. Nothing here comes from the model,
 which is not built yet. The corners are the locked ones, whose extremes take the rsil skew that adds to
 their temperature (section 5).
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.960 |  |  | 9.6 to 10.4 at tt, met |
+| frequency, band 01, VTUNE 0.6 V, 40 ns after EN (GHz) | 9.957 |  |  | 9.6 to 10.4 at tt, met |
 | tank-current amplitude (mA) | 38.2 | no oscillation | 39.4 | at least 20, missed at slow_cold |
-| output swing (mVpp differential) | 574 | no oscillation | 642 | at least 300, missed at slow_cold |
-| enable to 90 % of final amplitude (ns) | 15.8 | no oscillation | 10.9 | at most 20, missed at slow_cold |
+| output swing (mVpp differential) | 574 | no oscillation | 643 | at least 300, missed at slow_cold |
+| enable to 90 % of final amplitude (ns) | 12.6 | no oscillation | 8.9 | at most 20, missed at slow_cold |
 | limiter-diode peak current, one side, last 10 ns (mA) | 21.8 | 0.6 | 24.9 | printed |
 | peak V_CE of any npn13G2 at 1.26 V (V) | 1.00 | refused | 0.94 | at most 1.5, not judged at slow_cold |
 | DC power (mW) | 129.7 |  |  | at most 140 at tt, met |
 | lowest frequency at the tune ends (GHz) | 8.96 | refused | 8.98 | at most 9.6 |
 | highest frequency at the tune ends (GHz) | 11.12 | refused | 11.08 | at least 10.4 |
 | least overlap of adjacent bands (MHz) | 101 | refused | 198 | at least 0 |
-| supply pushing, bands 00 and 11 (MHz/V) | 67.0 | refused | 64.6 | at most 100 |
+| supply pushing, bands 00 and 11 (MHz/V) | 68.0 | refused | 65.2 | at most 100 |
 
 The macro does not oscillate at slow_cold (ss, res bcs, −40 °C). There the loads are 0.68 times their
 typical resistance, the core's Re Z at 10 GHz is −3.66 ohm against about 3.5 ohm of tank loss, the
 amplitude that cancels the loss is 20.1 mA (core_vi), and the bias brings the tails to 40 % of their
 current at the end of the preset. Every whole-circuit bench at slow_cold is refused by its measurement
 code, at 1.26 V too. Four levers against the rsil spread were measured and not built (doc/failures.md,
-section 13). All 10 fixed-seed mismatch samples at tt finish, with 36.3 to 41.4 mA and 542 to 617 mVpp, so
-both mismatch rows are met. Across the fall of PRE at fast_hot the tank amplitude moves by 0.28 %
+section 13). All 10 fixed-seed mismatch samples at tt finish, with 36.4 to 41.5 mA and 547 to 627 mVpp, so
+both mismatch rows are met. Across the fall of PRE at fast_hot the tank amplitude moves by 0.33 %
 (filter_release). tune reads the frequencies with trapezoidal integration at 1 ps, 3.4 MHz under 0.5 ps at
 the headroom crossing's top end. Interior coverage, the phase-noise row and the model's agreement wait for
 the model, and the coverage and swing rows bind on the extracted layout, which is not drawn yet.
@@ -93,12 +94,12 @@ tank-current and swing limits. The table below comes from the same CI run.
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| EN low 30 ns: enable to 90 % of final amplitude (ns) | 15.94 | no oscillation | 11.98 | at most 20 |
-| EN low 30 ns: tank current (mA) / swing (mVpp) | 37.34 / 576 | no oscillation | 38.83 / 648 | at least 20 / 300 |
-| EN low 60 ns: enable to 90 % of final amplitude (ns) | 17.37 | no oscillation | 12.14 | at most 20 |
-| EN low 60 ns: tank current (mA) / swing (mVpp) | 37.50 / 579 | no oscillation | 38.91 / 649 | at least 20 / 300 |
+| EN low 30 ns: enable to 90 % of final amplitude (ns) | 10.14 | no oscillation | 8.08 | at most 20 |
+| EN low 30 ns: tank current (mA) / swing (mVpp) | 37.35 / 576 | no oscillation | 38.86 / 649 | at least 20 / 300 |
+| EN low 60 ns: enable to 90 % of final amplitude (ns) | 11.71 | no oscillation | 8.65 | at most 20 |
+| EN low 60 ns: tank current (mA) / swing (mVpp) | 37.50 / 579 | no oscillation | 38.94 / 650 | at least 20 / 300 |
 
-At tt the second edge reaches 90 % of the final tank current 15.9 and 17.4 ns after it, against 15.8 ns in
+At tt the second edge reaches 90 % of the final tank current 10.1 and 11.7 ns after it, against 12.6 ns in
 osc, which raises EN on a macro that was off. Here the varactor's DC-blocked nodes are at their rest
 (10.25 GHz), while osc leaves them 0.38 V low for about 47 µs (9.96 GHz). slow_cold does not oscillate
 here either (doc/failures.md, section 14).
@@ -109,8 +110,7 @@ osc reads its final tank current from its own run. The enable bench instead sets
 as in osc) against the same macro kicked from its enabled operating point, where the bank's plates and the
 varactor's nodes are at rest, and judges the lowest tank current from 20 to 24 ns after EN. It runs hot,
 where the bank's off switches leak most, at fast_hot and at tt with the temperature at 105 °C. The table
-below comes from `signoff sim` of the enable bench at both conditions on the netlists with srvco_kick
-(schematic).
+below comes from the same CI run.
 
 | figure | tt at 105 °C | fast_hot | row |
 |---|---|---|---|
@@ -142,13 +142,13 @@ row is judged on the model, which is not built, so this table is the only phase-
 | varactor lines (fm_noise) | −124.9 | refused | −123.7 | at most −120 |
 | X/Y common mode (fm_noise) | −123.9 | refused | −121.9 | at most −123 |
 | bank plates (fm_noise) | −122.2 | refused | −121.2 | at most −120 |
-| references: VTAIL, VB, tails (fm_noise) | −124.5 | refused | −122.3 | at most −123 |
+| references: VTAIL, VB, tails (fm_noise) | −124.5 | refused | −122.4 | at most −123 |
 | frequency noise, sum of the four (fm_noise) | −117.7 | refused | −116.2 | printed |
 | core and frequency noise together | −112.1 |  |  | −110 (phase_noise, judged on the model) |
 | (X+Y)/2 at rest (nV/√Hz) | 1.00 | refused | 1.32 | at most 0.8 |
 
 core_noise gives no figure at slow_cold because sweep points there lose their operating point; at
-fast_hot it meets its row by 0.06 dB. fm_noise is refused at slow_cold because the kicked macro does not
+fast_hot it meets its row by 0.09 dB. fm_noise is refused at slow_cold because the kicked macro does not
 oscillate. At fast_hot the references' term is VB (0.97 nV/√Hz) times 1.08 GHz/V, and the common-mode term
 is (X+Y)/2 (1.32 nV/√Hz) times 0.86 GHz/V through the varactor's DC blocks; both rows stand in the pending
 list with their analysis (doc/failures.md, sections 6 and 10). The narrower bank switches of
@@ -163,21 +163,21 @@ Each leaf has its own bench in `benches/`, whose figures are the project's own r
 |---|---|---|---|---|---|
 | core_ac | Re Z of the core port at 10 GHz (ohm) | −5.11 | −3.66 | −5.91 | at most −4.6, missed at slow_cold |
 | core_ac | collector current of one side (mA) | 43.1 | 43.2 | 42.7 | 42.5 to 47.5, met |
-| core_ac | port noise at the operating point (nV/√Hz) | 0.432 | 0.359 | 0.510 | printed |
+| core_ac | port noise at the operating point (nV/√Hz) | 0.432 | 0.359 | 0.508 | printed |
 | core_vi | amplitude cancelling the tank loss (mA) | 37.2 | 20.1 | 38.5 | 36 to 38 at tt, 30 to 40, missed at slow_cold |
 | core_vi | limiter-diode peak current (mA) | 19.1 | 8.2 | 22.1 | at least 2, met |
 | core_vi | follower emitter at the trough (V) | 0.274 | 0.196 | 0.372 | at least 0.15, met |
 | core_vi | tail current at the trough (% of DC) | 92.9 | 96.4 | 91.4 | at least 90, met |
 | core_vi | largest follower V_BC (V) | 0.507 | 0.265 | 0.661 | at most 0.4, missed at tt and fast_hot |
 | core_vi | least follower V_CE (V) | 0.345 | 0.643 | 0.118 | printed |
-| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.50 | no figure | −112.56 | at most −112.5 |
-| core_modes | ring ratio of the kicked core with its chokes and no tank | 3.2e-07 | 9.9e-07 | 7.4e-08 | at most 0.01, met |
-| bias_start | VTAIL settling after EN (ns) | 11.9 | 16.0 | 10.7 | at most 6, open |
-| bias_start | VB settling after EN (ns) | 19.7 | 21.9 | 19.5 | at most 6, open |
+| core_noise | core and tank term at 1 MHz, cos² weighted (dBc/Hz, estimate) | −113.51 | no figure | −112.59 | at most −112.5 |
+| core_modes | ring ratio of the kicked core with its chokes and no tank | 3.0e-07 | 9.7e-07 | 6.9e-08 | at most 0.01, met |
+| bias_start | VTAIL settling after EN (ns) | 11.3 | 15.9 | 10.1 | at most 6, open |
+| bias_start | VB settling after EN (ns) | 19.1 | 21.8 | 18.9 | at most 6, open |
 | bias_start | filtered IREF settling after EN (ns) | 0 | 0 | 0 | at most 6, met |
 | bias_start | end of the VTAIL preset after EN (ns) | 4.4 | 5.1 | 4.1 | 4 to 5, open |
-| bias_start | tail current at the end of the preset (% of final) | 72.0 | 40.3 | 88.0 | 98 to 102, open |
-| bias_start | tail current overshoot (%) | 0.77 | 0.30 | 1.06 | at most 5, met |
+| bias_start | tail current at the end of the preset, sides 1 / 2 (% of final) | 71.5 / 71.8 | 40.0 / 38.6 | 88.3 / 87.6 | 98 to 102, open |
+| bias_start | tail current overshoot (%) | 0.80 | 0.30 | 1.09 | at most 5, met |
 | bias_start | VVAR settling after EN (ns) | 5.9 | 6.9 | 5.5 | at most 10, met |
 | bias_start | precharge release after EN (ns) | 53.7 | 55.9 | 53.4 | 40 to 80, met |
 | bias_start | V_x = VCC − VB (mV) | 25.1 | 16.8 | 35.6 | 20 to 45, missed at slow_cold |
@@ -218,9 +218,10 @@ still miss their own rows (doc/failures.md, sections 4, 6, 7, 9 and 13):
 `make crossings` runs core_ac, core_vi, bias_start, bank, var and osc at four crossings of the
 specification's ranges, and tune at the start-up and headroom crossings, outside CI, from
 `crossings/srvco_crossings.toml` (which shares `benches/common.toml` with the sign-off and repeats the
-locked osc and coverage rows). The table below comes from its run on the working tree at commit "push:
-drop the step run; fm_noise: keep the dead-run flag across its runs" (schematic, 9.1 min wall time, 27.8
-CPU-minutes with nothing beside it, SIGNOFF FAIL with 15 of 34 items met).
+locked osc and coverage rows). The table below comes from its run on the working tree at commit "Start
+kick: PRESET steps the tail drains apart as the preset ends", whose uncommitted changes touched fm_noise
+only, so osc ran with gmin at 1e-10 (schematic, 16.9 min wall time and 47.6 CPU-minutes with scratch runs
+beside it, SIGNOFF FAIL with 15 of 34 items met).
 
 | figure | start_cold | slow_cold_high | headroom_hot | fast_hot_low |
 |---|---|---|---|---|
@@ -231,20 +232,20 @@ CPU-minutes with nothing beside it, SIGNOFF FAIL with 15 of 34 items met).
 | core_vi I0 (mA) | 18.9 | 20.1 | 38.2 | 38.4 |
 | core_vi V_BC max / V_CE min (V) | 0.257 / 0.650 | 0.264 / 0.643 | 0.659 / 0.120 | 0.658 / 0.120 |
 | core_vi tail current at the trough (%) | 96.7 | 97.7 | 91.3 | 89.3 |
-| bias_start tails at the end of the preset (%) | 33.9 | 52.0 | 83.9 | 77.8 |
-| bias_start VTAIL / VB settling (ns) | 14.3 / 19.3 | 13.3 / 20.1 | 14.5 / 24.5 | 13.3 / 21.9 |
+| bias_start tails at the end of the preset, sides 1 / 2 (%) | 30.7 / 32.3 | 52.1 / 51.0 | 83.7 / 84.1 | 77.8 / 77.7 |
+| bias_start VTAIL / VB settling (ns) | 14.2 / 19.3 | 12.9 / 19.7 | 13.9 / 23.9 | 12.5 / 21.2 |
 | bias_start V_x (mV) | 16.9 | 17.4 | 35.6 | 34.6 |
 | bias_start gate-leakage drop (mV) | 0.70 | 0.63 | 4.29 | 5.23 |
 | bank series resistance at code 11 (ohm) | 0.253 | 0.219 | 0.288 | 0.315 |
 | bank and var, other rows | met | met | met | met |
-| osc tank current (mA) | no oscillation | no oscillation | 40.2 | 39.4 |
-| osc swing (mVpp) / t90 (ns) | | | 655 / 12.9 | 635 / 11.9 |
-| osc frequency (GHz) / power (mW) | | | 9.287 / 137.6 | 9.909 / 124.3 |
-| tune lowest to highest at the tune ends (GHz) | refused (0.51 mA) | | 8.276 to 10.428 | |
-| tune least overlap (MHz) | refused | | 33.7 | |
+| osc tank current (mA) | no oscillation | no oscillation | 40.2 | 39.5 |
+| osc swing (mVpp) / t90 (ns) | | | 656 / 12.5 | 635 / 11.4 |
+| osc frequency (GHz) / power (mW) | | | 9.288 / 137.7 | 9.910 / 124.3 |
+| tune lowest to highest at the tune ends (GHz) | refused (0.51 mA) | | 8.277 to 10.429 | |
+| tune least overlap (MHz) | refused | | 33.6 | |
 
 Both cold crossings fail to start for the slow_cold corner's reason. At the headroom crossing, where the
-cap wcs and 105 °C shifts of the frequency add, the bands end 28 MHz above 10.4 GHz with 34 MHz of
+cap wcs and 105 °C shifts of the frequency add, the bands end 29 MHz above 10.4 GHz with 34 MHz of
 overlap, before the extracted layout adds its wiring. At fast_hot_low the side current (42.20 mA against
 42.5 to 47.5) and the tail current at the trough (89.3 % against 90) miss their rows, because the tails'
 V_DS is lowest at 105 °C and 1.14 V. There the bank's code 11 also reads 0.315 ohm against its 0.3 ohm

@@ -675,6 +675,15 @@ noise, where it went on through the rest and quit at the end; at slow_cold it re
 of the sweep gave no noise") in 207 s on a loaded machine, against 270 s in the CI run of commit
 "fm_noise: end a dead stepped run at 15 ns".
 
+**The kick and the CPU bar.** The clean-clone CI run of commit "fm_noise: end a dead stepped run at 15
+ns", the first with srvco_kick, took 1,926 s and 195.1 CPU-minutes with nothing beside it; osc took 3,157
+bench-seconds there against 2,649 in the run of commit "Documents: bank precharge level, R41's guard, the
+fm_noise flag failure", and tune 1,341 against 1,038. A scratch copy of its osc case at tt with and
+without srvco_kick, side by side, took 247 and 232 s, so the kick costs about 6 % on a whole-macro run and
+the rest was the machine. The run of commit "osc: gmin 1e-9 after the kick netlist lost its time step;
+shorter dead runs" took 1,485 s and 152.4 CPU-minutes (osc 2,595, fm_noise 1,662 and tune 1,022
+bench-seconds), still over the 150 bar.
+
 ## 13. The rsil spread at the re-skewed corners
 
 **The core does not start at the new slow_cold.** The locked corners now give each corner the resistor
