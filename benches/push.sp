@@ -67,12 +67,14 @@ foreach code 00 11
     alter @ven[dc] = $supply
     alter vb1 dc = $&level
     alter vb0 dc = $&level
-    tran 2p 15n 0 2p
+    * 12 ns a point: the CI run's 15 ns points cut at 12 ns read the
+    * pushing 0.23 MHz/V lower (doc/failures.md, section 12)
+    tran 2p 12n 0 2p
     let itank = @l.xdut.xind.l1[i]
     let vout = v(outp) - v(outn)
     set name = push_{$code}_{$supply}.dat
     wrdata $name itank vout
-    let late = abs(itank) * (time ge 10n)
+    let late = abs(itank) * (time ge 7n)
     if vecmax(late) lt 20m
       let dead = 1
       echo "push: band $code at $supply V under 20 mA; later points not run"

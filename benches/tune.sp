@@ -75,13 +75,16 @@ foreach code 00 01 10 11
     alter vb1 dc = $&level1
     alter vb0 dc = $&level0
     alter vtune dc = $tune
-    tran 1p 15n 0 1p
+    * 12 ns a point: read from the CI run's 15 ns points cut at 12 ns, the
+    * band ends move by at most 0.28 MHz and the overlap by 0.29 MHz
+    * (doc/failures.md, section 12)
+    tran 1p 12n 0 1p
 
     let itank = @l.xdut.xind.l1[i]
     let vout = v(outp) - v(outn)
     set name = tune_{$code}_{$tune}.dat
     wrdata $name itank vout
-    let late = abs(itank) * (time ge 10n)
+    let late = abs(itank) * (time ge 7n)
     if vecmax(late) lt 20m
       let dead = 1
       echo "tune: band $code at VTUNE $tune under 20 mA; later points not run"

@@ -17,8 +17,8 @@ CODES = ("00", "01", "10", "11")
 WINDOW_S = 5e-9
 
 
-# The runs stop 15 ns after the kick, so the window is their last 5 ns
-# (50 cycles); the flatness test refuses a point still growing after 10 ns.
+# The runs stop 12 ns after the kick, so the window is their last 5 ns
+# (50 cycles); the flatness test refuses a point still growing after 7 ns.
 def point(path):
     """Frequency and tank-current amplitude of one run, refused unless settled."""
     time, (current, _) = read_wrdata(path, 2)

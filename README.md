@@ -75,6 +75,11 @@ their temperature (section 5).
 | least overlap of adjacent bands (MHz) | 101 | refused | 198 | at least 0 |
 | supply pushing, bands 00 and 11 (MHz/V) | 68.0 | refused | 65.2 | at most 100 |
 
+tune and push now stop each point 12 ns after its kick, not 15. Read that way, the same run's points
+give 8.964 to 11.117 GHz with 100.3 MHz of overlap at tt, 8.984 to 11.078 GHz with 197.5 MHz at fast_hot,
+and 67.8 and 65.0 MHz/V of pushing (doc/failures.md, section 12); `signoff sim` of the 12 ns decks at tt
+read the same.
+
 The macro does not oscillate at slow_cold (ss, res bcs, −40 °C). There the loads are 0.68 times their
 typical resistance, the core's Re Z at 10 GHz is −3.66 ohm against about 3.5 ohm of tank loss, the
 amplitude that cancels the loss is 20.1 mA (core_vi), and the bias brings the tails to 40 % of their

@@ -675,6 +675,17 @@ noise, where it went on through the rest and quit at the end; at slow_cold it re
 of the sweep gave no noise") in 207 s on a loaded machine, against 270 s in the CI run of commit
 "fm_noise: end a dead stepped run at 15 ns".
 
+**tune and push at 12 ns a point.** The enable bench's settled runs showed the kicked macro within 0.07 to
+0.15 % of its 15 ns level 12 ns after the kick (section 16). The CI run of commit "osc: gmin 1e-9 after the
+kick netlist lost its time step; shorter dead runs" read with its tune and push points cut at 12 ns (the
+transients are the same up to the stop) and its 5 ns window: tune at tt 8.9640 to 11.1173 GHz with 100.26
+MHz of overlap against 8.9637, 11.1172 and 100.55 MHz, at fast_hot 8.9842, 11.0782 and 197.48 MHz against
+8.9841, 11.0782 and 197.61 MHz; push 67.76 and 65.01 MHz/V against 67.99 and 65.23 at tt and fast_hot;
+every point passed its flatness test. The points now stop at 12 ns and the dead-run test reads the last
+5 ns (from 7 ns), which saves a fifth of both benches. At slow_cold the refusals read the lowest peak
+from 7 to 12 ns: 1.56 mA for tune and 1.08 mA for push (signoff sim), against 2.01 and 1.22 mA from 10 to
+15 ns.
+
 **The kick and the CPU bar.** The clean-clone CI run of commit "fm_noise: end a dead stepped run at 15
 ns", the first with srvco_kick, took 1,926 s and 195.1 CPU-minutes with nothing beside it; osc took 3,157
 bench-seconds there against 2,649 in the run of commit "Documents: bank precharge level, R41's guard, the
