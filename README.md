@@ -57,7 +57,9 @@ took 1,485 s and 152.4 CPU-minutes (bash `time`, user plus system) on 8 cores wi
 clean-clone run of commit "fm_noise: end a dead stepped run at 15 ns", two commits earlier, took 1,926 s
 and 195.1 CPU-minutes with nothing beside it; osc at tt took 238 s there against 158 s in the run of
 commit "Documents: bank precharge level, R41's guard, the fm_noise flag failure", while a scratch copy of
-that osc case with and without srvco_kick, side by side, took 247 and 232 s. Nothing here comes from the model,
+that osc case with and without srvco_kick, side by side, took 247 and 232 s. The last clean-clone run, of
+commit "tune and push: 12 ns a point", printed the same figures but for tune's and push's (below the
+first table) and took 1,557 s and 156.3 CPU-minutes. Nothing here comes from the model,
 which is not built yet. The corners are the locked ones, whose extremes take the rsil skew that adds to
 their temperature (section 5).
 
@@ -77,7 +79,7 @@ their temperature (section 5).
 
 tune and push now stop each point 12 ns after its kick, not 15. Read that way, the same run's points
 give 8.964 to 11.117 GHz with 100.3 MHz of overlap at tt, 8.984 to 11.078 GHz with 197.5 MHz at fast_hot,
-and 67.8 and 65.0 MHz/V of pushing (doc/failures.md, section 12); `signoff sim` of the 12 ns decks at tt
+and 67.8 and 65.0 MHz/V of pushing (doc/failures.md, section 12); the clean-clone run of the 12 ns decks
 read the same.
 
 The macro does not oscillate at slow_cold (ss, res bcs, −40 °C). There the loads are 0.68 times their

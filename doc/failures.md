@@ -693,7 +693,10 @@ fm_noise flag failure", and tune 1,341 against 1,038. A scratch copy of its osc 
 without srvco_kick, side by side, took 247 and 232 s, so the kick costs about 6 % on a whole-macro run and
 the rest was the machine. The run of commit "osc: gmin 1e-9 after the kick netlist lost its time step;
 shorter dead runs" took 1,485 s and 152.4 CPU-minutes (osc 2,595, fm_noise 1,662 and tune 1,022
-bench-seconds), still over the 150 bar.
+bench-seconds), still over the 150 bar. With tune and push at 12 ns a point, the run of commit "tune and
+push: 12 ns a point" took 1,557 s and 156.3 CPU-minutes: tune 856 and push 560 bench-seconds against
+1,022 and 685, while osc, unchanged, took 2,792 against 2,595. The bar is not met, and the machine's
+spread between runs of the same decks is larger than what is left to cut.
 
 ## 13. The rsil spread at the re-skewed corners
 
