@@ -38,8 +38,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=kick_n}
 C {lab_pin.sym} -20 60 0 0 {name=l6 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 20 90 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 60 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {4 and 8 um: about 15 fF on PRESET, whose 2 and 4 um driver also serves the bias and bank} 60 -70 0 0 0.2 0.2 {}
-T {plate drivers: kick_p follows PRESET, kick_q is its inverse} 360 -200 0 0 0.3 0.3 {}
+T {4 and 8 um: an estimated 15 fF on PRESET, whose 2 and 4 um driver also serves the bias and bank} 60 -70 0 0 0.2 0.2 {}
+T {kick drivers: kick_p follows PRESET, kick_q is its inverse} 360 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MBp
 l=0.13u
 w=20u
@@ -88,8 +88,8 @@ C {lab_pin.sym} 820 30 0 1 {name=l21 sig_type=std_logic lab=kick_q}
 C {lab_pin.sym} 780 60 0 0 {name=l22 sig_type=std_logic lab=kick_p}
 C {lab_pin.sym} 820 90 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {10 and 20 um: about 60 ohm into 0.3 pF, so each edge takes some 40 ps and carries the 10 GHz content} 460 -70 0 0 0.2 0.2 {}
-T {kick_q lags kick_p by one stage (about 15 ps, 54 degrees at 10 GHz): the differential kick keeps about 0.9 of its size} 460 110 0 0 0.2 0.2 {}
+T {10 and 20 um: an estimated 60 ohm into 0.3 pF, so each edge takes some 40 ps and carries the 10 GHz content} 460 -70 0 0 0.2 0.2 {}
+T {kick_q lags kick_p by one stage (an estimated 15 ps, 54 degrees at 10 GHz): the differential kick keeps about 0.9 of its size} 460 110 0 0 0.2 0.2 {}
 T {kick capacitors, one a drain} 1160 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -60 0 0 {name=CK1
 model=cap_cmim
@@ -108,7 +108,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 1 {name=l27 sig_type=std_logic lab=kick_q}
 C {lab_pin.sym} 1200 130 0 1 {name=l28 sig_type=std_logic lab=D2}
 T {0.3 pF a side: at the preset's end D1 steps down and D2 up, about 100 times the thermal seed by 7 ns after EN} 1260 -80 0 0 0.2 0.2 {}
-T {(band 00 at tt and 105 C); the drains sit behind the 10 pF tail filters, off the tank, so f moves by under 1 MHz} 1260 -50 0 0 0.2 0.2 {}
+T {(band 00 at tt and 105 C); the drains sit behind the 10 pF tail filters, off the tank: 0.6 pF moved f by 0.5 MHz (doc/failures.md, section 17)} 1260 -50 0 0 0.2 0.2 {}
 T {after the preset kick_p rests at VSS and kick_q at VCC: both capacitors see a driven node, so the two sides stay alike} 1260 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 -60 0 0 {name=CPP model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1700 -90 0 0 {name=l29 sig_type=std_logic lab=kick_p}
