@@ -48,8 +48,8 @@ set num_threads=1
 let fall = vdd / 2
 stop when v(xdut.xbias.pre) < $&fall
 tran 1p 82n 0 4p
-let last = length(time) - 1
-let until = time[last] + 10.5n
+let paused = length(time) - 1
+let until = time[paused] + 10.5n
 delete all
 if until < 82n
   stop when time > $&until

@@ -129,7 +129,7 @@ below comes from the same CI run.
 During the preset the bank's OFF plates are pulled near VVAR, so they are at their bias when the tank
 starts. When the preset ends the tails are still short of their current (62 % at tt and 105 °C) and reach
 it as the VTAIL loop settles; srvco_kick steps the tail drains apart at that moment, so the tank grows
-from a seed about 100 times the thermal one. In a scratch copy of the deck band 00 at tt and 105 °C
+from a seed about 100 times the thermal one. In a scratch copy of the deck (schematic) band 00 at tt and 105 °C
 reaches 90 % of its settled tank current 15.4 ns after EN with the kick and 20.9 ns without it
 (doc/failures.md, section 17). The run from EN ends 2 to 6 % above the settled value, because the
 varactor's outer nodes still carry the EN step.
